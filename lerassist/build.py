@@ -2,6 +2,8 @@
 # build.py   writes the drawn cells and their schematics
 # ======================================================================
 
+import json
+from dataclasses import asdict
 from pathlib import Path
 
 from lerassist.kit import load_kit
@@ -17,6 +19,7 @@ BITCELL_DIRECTIONS = {"WL": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 def build_bitcell(kit, record, folder):
     canvas, geometry = draw_bitcell(kit, record.bitcell)
     canvas.write(folder / "bitcell.gds")
+    (folder / "bitcell.json").write_text(json.dumps(asdict(geometry), indent=2) + "\n")
     write_bitcell(record.bitcell, folder / "bitcell.spice")
     (folder / "bitcell.lef").write_text(
         lef_text(kit, canvas.layout, canvas.cell, BITCELL_PORTS,

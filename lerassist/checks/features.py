@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -232,9 +233,19 @@ def main(argv=None):
     mirror.add_argument("gds", help="layout file")
     mirror.add_argument("--cell", default="bitcell")
     mirror.add_argument("--window", type=parse_window, help="crossing window x1,y1,x2,y2 in um")
+    mirror.add_argument("--geometry", help="the generator's geometry record holding the window")
     mirror.add_argument("--ports", default=",".join(BITCELL_PORTS),
                         help="labels that must be present, comma separated")
     arguments = parser.parse_args(argv)
+
+    # Window from the generator
+    if arguments.geometry:
+        try:
+            record = json.loads(Path(arguments.geometry).read_text())
+            arguments.window = parse_window(",".join(str(value) for value in record["crossing_window"]))
+        except (OSError, ValueError, KeyError, TypeError, argparse.ArgumentTypeError) as error:
+            print(f"mirror: no crossing window in {arguments.geometry} ({error})", file=sys.stderr)
+            sys.exit(2)
 
     # Check and report
     ports = tuple(port for port in arguments.ports.split(",") if port)

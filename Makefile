@@ -1,0 +1,55 @@
+# ======================================================================
+# Makefile   set-up, build, tests and sign-off of lerassist
+# ======================================================================
+
+VENV      := .venv
+PYTHON    := $(VENV)/bin/python
+LERASSIST := $(VENV)/bin/lerassist
+BUILD     := build/column16
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all setup build test checks signoff check
+
+all: setup build
+
+# ----------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# ----------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------
+
+build: setup
+	$(LERASSIST) build column16 --out build/
+
+# ----------------------------------------------------------------------
+# Tests and own checks
+# ----------------------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+checks: build
+	$(PYTHON) -m lerassist.checks.features mirror $(BUILD)/bitcell.gds --geometry $(BUILD)/bitcell.json
+
+# ----------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------
+
+# The post-processing scripts of the benches run the python3 on PATH, so the
+# project's environment goes first.
+signoff: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/column16.toml
+
+check: build test checks signoff

@@ -1,0 +1,97 @@
+# ======================================================================
+# test_bitcell.py   bitcell generator and its LEF abstract
+# ======================================================================
+
+import dataclasses
+
+import klayout.db as kdb
+import pytest
+
+from lerassist.kit import load_kit
+from lerassist.layout.bitcell import draw_bitcell
+from lerassist.netlist import BITCELL_PORTS
+from lerassist.record import read_record
+from lerassist.units import Quantity, um
+from lerassist.views.lef import lef_text
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+def gates(canvas):
+    """Channel boxes as (width along x, length along y, centre x) in um."""
+    channels = canvas.region("Activ") & canvas.region("GatPoly")
+    found = []
+    for polygon in channels.each():
+        box = polygon.bbox()
+        found.append((round(box.width() * 0.001, 3), round(box.height() * 0.001, 3),
+                      (box.left + box.right) * 0.0005))
+    return sorted(found)
+
+
+def labels(canvas, layer):
+    return {shape.text.string for shape in canvas.cell.each_shape(canvas.index(layer, "text"))
+            if shape.is_text()}
+
+
+# ----------------------------------------------------------------------
+# Drawn devices
+# ----------------------------------------------------------------------
+
+def test_channels_match_the_record(kit):
+    canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+    found = gates(canvas)
+    assert [(w, l) for w, l, _ in found] == sorted([(0.2, 0.13)] * 2 + [(0.3, 0.13)] * 2 + [(0.15, 0.13)] * 2)
+    assert geometry.width == pytest.approx(3.68)
+    for _, _, centre in found:
+        assert any(abs((geometry.width - centre) - other) < 1e-6 for _, _, other in found)
+
+
+def test_other_sizes_are_drawn_as_recorded(kit):
+    sizes = dataclasses.replace(read_record().bitcell, pulldown_w=Quantity(0.40, um),
+                                access_w=Quantity(0.25, um), access_l=Quantity(0.15, um))
+    canvas, _ = draw_bitcell(kit, sizes)
+    assert [(w, l) for w, l, _ in gates(canvas)] == sorted(
+        [(0.25, 0.15)] * 2 + [(0.4, 0.13)] * 2 + [(0.15, 0.13)] * 2)
+
+
+def test_no_marker_and_no_instances(kit):
+    canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+    sram = canvas.layout.find_layer(*kit.layer("SRAM"))
+    assert sram is None or canvas.cell.shapes(sram).is_empty()
+    assert canvas.cell.child_cells() == 0
+    for value in (geometry.width, geometry.height):
+        assert round(value / 0.005) * 0.005 == pytest.approx(value)
+
+
+def test_every_port_is_labelled_on_metal(kit):
+    canvas, _ = draw_bitcell(kit, read_record().bitcell)
+    assert labels(canvas, "Metal1") | labels(canvas, "Metal2") == set(BITCELL_PORTS)
+
+
+# ----------------------------------------------------------------------
+# LEF
+# ----------------------------------------------------------------------
+
+def test_lef_has_every_pin_and_the_cell_size(kit):
+    canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+    text = lef_text(kit, canvas.layout, canvas.cell, BITCELL_PORTS)
+    for port in BITCELL_PORTS:
+        assert f"  PIN {port}\n" in text
+    assert f"SIZE {geometry.width:.3f} BY {geometry.height:.3f} ;" in text
+    assert "  OBS\n" in text
+
+
+def test_lef_refuses_a_port_without_a_label(kit):
+    canvas, _ = draw_bitcell(kit, read_record().bitcell)
+    with pytest.raises(ValueError, match="SPARE"):
+        lef_text(kit, canvas.layout, canvas.cell, BITCELL_PORTS + ("SPARE",))
+
+
+def test_lef_refuses_a_label_off_metal(kit):
+    canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+    canvas.label("Metal2", "QB", geometry.width / 2, 0.05)
+    with pytest.raises(ValueError, match="lies on no metal"):
+        lef_text(kit, canvas.layout, canvas.cell, BITCELL_PORTS)

@@ -1,0 +1,244 @@
+# ======================================================================
+# test_runner.py   batch ngspice runner, parser and deck composition
+# ======================================================================
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lerassist.spice.runner import (FigureError, Run, SpiceError, compose, parse_figures, run_batch, run_one,
+                                    spiceinit_path)
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+def write_deck(folder, name, body):
+    path = Path(folder) / name
+    path.write_text(body)
+    return path
+
+
+NMOS_DECK = """* nmos drain current
+.lib cornerMOSlv.lib mos_tt
+x1 d g 0 0 sg13_lv_nmos w=1u l=0.13u
+vd d 0 {vdd}
+vg g 0 {vdd}
+.op
+.control
+run
+let id_ua = -i(vd) * 1e6
+print id_ua
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------
+
+GOOD_LOG = """
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+ Reference value :  8.00000e-03 Reference value :  3.00000e-02
+No. of Data Rows : 601
+tdelay              =  1.000000e-09 targ=  2.000000e-09 trig=  1.000000e-09
+vpeak               = -1.250000e-01 at=  3.100000e-09
+snm_mv = 234.813
+id_ua = 4.005261e+02
+"""
+
+
+def test_parser_reads_every_figure_line():
+    figures = parse_figures(GOOD_LOG, expect=("snm_mv",))
+    assert figures == {"tdelay": 1e-9, "vpeak": -0.125, "snm_mv": 234.813, "id_ua": 400.5261}
+
+
+def test_parser_keeps_the_last_of_a_repeated_name():
+    assert parse_figures("trip_v = 0.61\ntrip_v = 0.62\n")["trip_v"] == 0.62
+
+
+@pytest.mark.parametrize("line", ["snm_mv = 23.4.5", "snm_mv = 12abc", "snm_mv = -", "snm_mv = nan",
+                                  "snm_mv = inf", "snm_mv = failed"])
+def test_parser_refuses_a_garbled_or_empty_value(line):
+    with pytest.raises(FigureError):
+        parse_figures(GOOD_LOG + line + "\n")
+
+
+def test_parser_ignores_words_that_are_not_figures():
+    assert "mode" not in parse_figures("mode = transient\nsnm_mv = 1.0\n")
+
+
+def test_parser_refuses_a_word_under_an_expected_name():
+    with pytest.raises(FigureError, match="not a number"):
+        parse_figures("snm_mv = pending\n", expect=("snm_mv",))
+
+
+def test_parser_refuses_a_missing_figure():
+    with pytest.raises(FigureError, match="no figure depth_mv"):
+        parse_figures(GOOD_LOG, expect=("snm_mv", "depth_mv"))
+
+
+def test_parser_refuses_a_failed_measure_unless_allowed():
+    log = GOOD_LOG + " .meas tran tcross when v(b)=2 rise=1 failed!\n"
+    with pytest.raises(FigureError, match="tcross"):
+        parse_figures(log)
+    assert "tcross" not in parse_figures(log, may_fail=("tcross",))
+
+
+# ----------------------------------------------------------------------
+# Deck composition
+# ----------------------------------------------------------------------
+
+CELL = ".subckt inv A Y VDD VSS\nx1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n.ends inv\n"
+
+
+def test_compose_drops_the_deck_copies_and_sets_the_corner(tmp_path):
+    write_deck(tmp_path, "inv.spice", CELL)
+    write_deck(tmp_path, "helper.spice", "r9 a 0 1k\n")
+    deck = write_deck(tmp_path, "bench.sp", "* bench title\n.lib cornerMOSlv.lib mos_tt\n.include inv.spice\n"
+                      ".include helper.spice\n.param vdd=1.2\nvdd VDD 0 {vdd}\n"
+                      ".subckt inv A Y VDD VSS\n.ends inv\nxdut a y VDD 0 inv\n.end\n")
+    text = compose(Run(deck, CELL, process="ss", vdd=0.9, temp=125, seed=7, cap="bcs"))
+
+    assert ".lib cornerMOSlv.lib mos_ss_mismatch" in text
+    assert ".lib cornerCAP.lib cap_bcs_mismatch" in text
+    assert ".option seed=7" in text and ".temp 125" in text and ".param vdd=0.9" in text
+    assert "vdd VDD 0 0.9" in text
+    assert "mos_tt" not in text and "inv.spice" not in text and ".param vdd=1.2" not in text
+    assert f".include {(tmp_path / 'helper.spice').resolve()}" in text
+    assert text.count(".subckt inv") == 1 and text.count(".end\n") == 1 and "bench title" not in text
+
+
+def test_compose_loads_nominal_models_without_a_seed(tmp_path):
+    deck = write_deck(tmp_path, "bench.sp", NMOS_DECK)
+    text = compose(Run(deck))
+    assert ".lib cornerMOSlv.lib mos_tt\n" in text and ".lib cornerCAP.lib cap_typ\n" in text
+    assert "mismatch" not in text
+
+
+@pytest.mark.parametrize("change", [{"process": "xx"}, {"cap": "low"}, {"seed": 0}, {"vdd": -1.0}])
+def test_run_refuses_a_bad_condition(tmp_path, change):
+    with pytest.raises(ValueError):
+        Run(tmp_path / "bench.sp", **change)
+
+
+# ----------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------
+
+@needs_ngspice
+def test_run_sets_the_kit_and_its_start_up_file(tmp_path, monkeypatch):
+    # The models load through the start-up file's search path, which needs PDK; a wrong kit outside proves the runner's.
+    monkeypatch.setenv("PDK", "nokit")
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    post = 'test "$PDK" = ihp-sg13g2 && echo "kit_ok = 1"'
+    figures = run_one(Run(deck, expect=("id_ua", "kit_ok"), post=post), tmp_path / "runs")
+
+    assert figures["kit_ok"] == 1.0
+    assert 100 < figures["id_ua"] < 1000
+    assert (figures.folder / ".spiceinit").read_bytes() == spiceinit_path().read_bytes()
+    assert (figures.folder / "deck.sp").is_file() and figures.cpu_seconds > 0
+
+
+@needs_ngspice
+def test_an_ngspice_error_raises_with_the_folder(tmp_path):
+    deck = write_deck(tmp_path, "bad.sp", "* bad\nx1 d g 0 0 no_such_device w=1u l=0.13u\nvd d 0 1\nvg g 0 1\n.op\n.end\n")
+    with pytest.raises(SpiceError, match=r"bad_tt_1.2V_27C: ngspice"):
+        run_one(Run(deck), tmp_path / "runs")
+
+
+@needs_ngspice
+def test_an_ignored_line_raises(tmp_path):
+    deck = write_deck(tmp_path, "short.sp", "* short\nv1 a 0 1\nr1 a 0\n.op\n.control\nrun\nprint v(a)\n.endc\n.end\n")
+    with pytest.raises(SpiceError, match="not a valid"):
+        run_one(Run(deck), tmp_path / "runs")
+
+
+FAILING_MEASURE = """* failing measure
+v1 a 0 pulse(0 1 1n 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.tran 0.1n 20n
+.meas tran tcross when v(b)=2 rise=1
+.meas tran tok when v(b)=0.5 rise=1
+.end
+"""
+
+
+@needs_ngspice
+def test_a_failed_measure_raises(tmp_path):
+    deck = write_deck(tmp_path, "meas.sp", FAILING_MEASURE)
+    with pytest.raises(SpiceError, match="tcross"):
+        run_one(Run(deck, expect=("tok",)), tmp_path / "runs")
+    figures = run_one(Run(deck, expect=("tok",), may_fail=("tcross",), label="allowed"), tmp_path / "runs")
+    assert "tcross" not in figures and figures["tok"] > 0
+
+
+@needs_ngspice
+def test_a_missing_or_nan_figure_raises(tmp_path):
+    deck = write_deck(tmp_path, "nan.sp", "* nan\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\necho \"bad = nan\"\n.endc\n.end\n")
+    with pytest.raises(SpiceError, match="bad = nan"):
+        run_one(Run(deck), tmp_path / "runs")
+    deck = write_deck(tmp_path, "quiet.sp", "* quiet\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
+    with pytest.raises(SpiceError, match="no figure gain_db"):
+        run_one(Run(deck, expect=("gain_db",)), tmp_path / "runs")
+
+
+@needs_ngspice
+def test_a_deck_with_its_own_temperature_raises(tmp_path):
+    deck = write_deck(tmp_path, "warm.sp", "* warm\n.temp 50\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
+    with pytest.raises(SpiceError, match="not -40 C"):
+        run_one(Run(deck, temp=-40), tmp_path / "runs")
+
+
+def post_gain(folder):
+    return {"post_gain": 2.5, "from_folder": float((folder / "deck.sp").is_file())}
+
+
+@needs_ngspice
+def test_post_hooks_add_their_figures(tmp_path):
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    figures = run_one(Run(deck, post=post_gain, expect=("post_gain",)), tmp_path / "runs")
+    assert figures["post_gain"] == 2.5 and figures["from_folder"] == 1.0
+
+    figures = run_one(Run(deck, post='test -f deck.sp && echo "depth_mv = -151.5"', label="command"), tmp_path / "runs")
+    assert figures["depth_mv"] == -151.5 and "id_ua" in figures
+
+    with pytest.raises(SpiceError, match="post exited with 3"):
+        run_one(Run(deck, post="echo broken; exit 3", label="broken"), tmp_path / "runs")
+
+
+@needs_ngspice
+def test_mismatch_repeats_with_its_seed(tmp_path):
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK.replace("w=1u", "w=0.15u"))
+    runs = [Run(deck, seed=seed, label=f"nmos{index}") for index, seed in enumerate((1, 2, 1))]
+    nominal = run_one(Run(deck), tmp_path / "runs")["id_ua"]
+    first, second, again = (figures["id_ua"] for figures in run_batch(runs, tmp_path / "runs", workers=2))
+    assert first == again
+    assert first != second and first != nominal
+
+
+@needs_ngspice
+def test_a_batch_keeps_order_and_names_failed_folders(tmp_path):
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    runs = [Run(deck, vdd=vdd) for vdd in (1.2, 0.6, 0.9)]
+    currents = [figures["id_ua"] for figures in run_batch(runs, tmp_path / "runs", workers=2, progress=True)]
+    assert currents[1] < currents[2] < currents[0]
+
+    bad = write_deck(tmp_path, "bad.sp", "* bad\nx1 d g 0 0 no_such_device\n.op\n.end\n")
+    with pytest.raises(SpiceError, match=r"1 of 2 runs failed\n.*bad_tt_1.2V_27C"):
+        run_batch([Run(deck), Run(bad)], tmp_path / "runs", workers=2)
+    with pytest.raises(ValueError, match="share the folder"):
+        run_batch([Run(deck), Run(deck)], tmp_path / "runs")
+
+
+def post_broken(folder):
+    raise RuntimeError("no curve")
+
+
+@needs_ngspice
+def test_a_failing_post_callable_names_the_folder(tmp_path):
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    with pytest.raises(SpiceError, match=r"nmos_tt_1.2V_27C: post raised RuntimeError: no curve"):
+        run_one(Run(deck, post=post_broken), tmp_path / "runs")

@@ -85,7 +85,7 @@ The twelve findings of the first review are listed in the following table.
 3 Cases of the second review
 ============================
 
-The second review read the plan and the specification without simulating. Each of its four cases held for the plan as written. None can be simulated yet, because the column, its write driver and its benches are not built. Each case's rule is therefore written into the reason of the rows that it concerns on signoff/pending, so that the benches are built to it. The cases are listed in the following table.
+The second review read the plan and the specification without simulating. Each of its four cases held for the plan as written. None can be simulated whole yet, because the column, its write driver and its benches are not built. Each case's rule is therefore written into the reason of the rows that it concerns on signoff/pending, so that the benches are built to it. The cases are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The second review read the plan and the specification without simulating. Each o
      - The write, nbl and disturb benches write DIN 0 and DIN 1 in every sample. The shallowest and deepest depth, the longer delay and the sum of failures and flips are reported.
      - nbl_depth, nbl_floor, write_ok, write_delay, disturb
    * - 2
-     - No bench holds CSEL low during a write, so the half-selected accessed cell in an unselected column, which sees a read at 0.9 V, is never judged, and a driver that ignores CSEL passes.
+     - No bench holds CSEL low during a write, so the half-selected accessed cell in an unselected column, which sees a read at 0.9 V, is never judged, and a driver that ignores CSEL passes. The read half of the case was run on the extracted bitcell with `signoff sim signoff/column16.toml read --corner fs_125 --at vdd=0.9 --samples 40`, which gave a read SNM of 102.5 mV in the worst of 40 samples and 99.3 mV for the mean less three sigma. The driver half needs the column.
      - The disturb bench gains a phase with WE high, CSEL low, one word line up and DIN opposite to the stored value, for both stored values, and counts a flip of that cell.
      - disturb
    * - 3

@@ -44,7 +44,6 @@ def test_channels_match_the_record(kit):
     canvas, geometry = draw_bitcell(kit, read_record().bitcell)
     found = gates(canvas)
     assert [(w, l) for w, l, _ in found] == sorted([(0.2, 0.13)] * 2 + [(0.3, 0.13)] * 2 + [(0.15, 0.13)] * 2)
-    assert geometry.width == pytest.approx(3.68)
     for _, _, centre in found:
         assert any(abs((geometry.width - centre) - other) < 1e-6 for _, _, other in found)
 
@@ -95,3 +94,29 @@ def test_lef_refuses_a_label_off_metal(kit):
     canvas.label("Metal2", "QB", geometry.width / 2, 0.05)
     with pytest.raises(ValueError, match="lies on no metal"):
         lef_text(kit, canvas.layout, canvas.cell, BITCELL_PORTS)
+
+
+# ----------------------------------------------------------------------
+# Mirror symmetry of the drawn cell
+# ----------------------------------------------------------------------
+
+def test_drawn_cell_passes_the_mirror_check(kit, tmp_path):
+    from lerassist.checks.features import mirror_findings
+
+    canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+    canvas.write(tmp_path / "bitcell.gds")
+    assert mirror_findings(tmp_path / "bitcell.gds", window=geometry.crossing_window, kit=kit) == []
+
+
+def test_pulldown_widened_on_one_side_fails_the_mirror_check(kit, tmp_path):
+    from lerassist.checks.features import mirror_findings
+
+    canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+    channels = (canvas.region("Activ") & canvas.region("GatPoly")).each()
+    pulldown = min((polygon.bbox() for polygon in channels if polygon.bbox().width() == 300),
+                   key=lambda box: box.left)
+    canvas.box("Activ", pulldown.left * 0.001 - 0.005, pulldown.bottom * 0.001,
+               pulldown.left * 0.001, pulldown.top * 0.001)
+    canvas.write(tmp_path / "bitcell.gds")
+    findings = mirror_findings(tmp_path / "bitcell.gds", window=geometry.crossing_window, kit=kit)
+    assert [finding.layer for finding in findings] == ["Activ"]

@@ -76,10 +76,10 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     pad = snap(contact + 2 * contact_in_poly)
     half_contact = contact / 2
 
-    # Channels narrower than a contact region keep the wide part one Gat.d away
+    # Channels narrower than their strip keep the wide part one Gat.d away
     # from the gate, so that the poly end cap never runs beside wide Activ.
-    def contact_clearance(width):
-        if width < contact_region:
+    def contact_clearance(width, strip):
+        if width < strip - 1e-9:
             return poly_to_active + contact_in_active
         return contact_to_gate
 
@@ -93,7 +93,7 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     bitline_right = snap(bitline_left + metal2_width)
 
     nmos_width = max(contact_region, pulldown_w, access_w)
-    nmos_left = snap(max(0.35, edge_active, rule("Gat.b") / 2 + endcap
+    nmos_left = snap(max(edge_active, rule("Gat.b") / 2 + endcap
                          + (nmos_width - min(access_w, pulldown_w)) / 2))
     nmos_right = nmos_left + nmos_width
     nmos_x = (nmos_left + nmos_right) / 2
@@ -110,11 +110,12 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     pmos_right = pmos_left + pmos_width
     pmos_x = (pmos_left + pmos_right) / 2
 
-    gate_contact_x = snap(nmos_right + poly_contact_to_active + 0.04 + half_contact)
+    gate_contact_x = snap(nmos_right + max(poly_contact_to_active + half_contact,
+                                           poly_to_active + pad / 2))
 
     axis = snap(max(pmos_right + poly_contact_to_active + half_contact,
                     pmos_right + poly_to_active + pad / 2,
-                    pmos_x + pullup_w / 2 + endcap + rule("Gat.b") / 2 + 0.03))
+                    pmos_x + pullup_w / 2 + endcap + rule("Gat.b") / 2))
     width = snap(2 * axis)
 
     # ------------------------------------------------------------------
@@ -122,17 +123,19 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     # ------------------------------------------------------------------
 
     bitline_contact_y = snap(edge_active + contact_in_active + half_contact)
-    access_bottom = snap(bitline_contact_y + half_contact + contact_clearance(access_w))
+    access_bottom = snap(bitline_contact_y + half_contact + contact_clearance(access_w, nmos_width))
     access_top = access_bottom + access_l
-    store_nmos_y = snap(access_top + contact_clearance(access_w) + half_contact)
+    store_nmos_y = snap(access_top + contact_clearance(access_w, nmos_width) + half_contact)
 
     pmos_bottom = snap(access_top + poly_to_active)
-    store_pmos_y = snap(max(pmos_bottom + contact_in_active + half_contact, store_nmos_y))
-    store_top = max(store_nmos_y, store_pmos_y) + half_contact
+    # Both storage contacts share one row, so that one Metal1 bar covers them.
+    store_nmos_y = snap(max(pmos_bottom + contact_in_active + half_contact, store_nmos_y))
+    store_pmos_y = store_nmos_y
+    store_top = store_nmos_y + half_contact
 
     gate_length = max(pulldown_l, pullup_l)
-    gate_bottom = snap(max(store_nmos_y + half_contact + contact_clearance(pulldown_w),
-                           store_pmos_y + half_contact + contact_clearance(pullup_w)))
+    gate_bottom = snap(max(store_nmos_y + half_contact + contact_clearance(pulldown_w, nmos_width),
+                           store_pmos_y + half_contact + contact_clearance(pullup_w, pmos_width)))
     gate_top = gate_bottom + gate_length
     gate_centre = (gate_bottom + gate_top) / 2
 
@@ -144,7 +147,8 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     cross_top = cross_bottom + via_pad_height
 
     supply_y = snap(max(cross_top + metal1_space + half_contact,
-                        gate_top + contact_clearance(min(pulldown_w, pullup_w)) + half_contact))
+                        gate_top + max(contact_clearance(pulldown_w, nmos_width),
+                                       contact_clearance(pullup_w, pmos_width)) + half_contact))
     device_top = snap(supply_y + half_contact + contact_in_active)
 
     psd_top = device_top + psd_around_p
@@ -169,16 +173,16 @@ def draw_bitcell(kit, sizes, name="bitcell"):
 
     # NMOS strip: bitline contact, access channel, storage node, pull-down, source
     both("Activ", nmos_left, edge_active, nmos_right,
-         access_bottom - contact_clearance(access_w) + contact_in_active)
+         access_bottom - contact_clearance(access_w, nmos_width) + contact_in_active)
     both("Activ", nmos_x - access_w / 2, edge_active, nmos_x + access_w / 2, store_nmos_y)
-    both("Activ", nmos_left, access_top + contact_clearance(access_w) - contact_in_active,
+    both("Activ", nmos_left, access_top + contact_clearance(access_w, nmos_width) - contact_in_active,
          nmos_right, device_top)
     if pulldown_w < nmos_width - 1e-9:
         raise ValueError("a pull-down narrower than its contact region is not drawn yet")
 
     # PMOS strip: storage node, pull-up, supply
-    wide_below = gate_bottom - (contact_clearance(pullup_w) - contact_in_active)
-    wide_above = gate_top + (contact_clearance(pullup_w) - contact_in_active)
+    wide_below = gate_bottom - (contact_clearance(pullup_w, pmos_width) - contact_in_active)
+    wide_above = gate_top + (contact_clearance(pullup_w, pmos_width) - contact_in_active)
     both("Activ", pmos_left, pmos_bottom, pmos_right, wide_below)
     both("Activ", pmos_x - pullup_w / 2, pmos_bottom, pmos_x + pullup_w / 2, device_top)
     both("Activ", pmos_left, wide_above, pmos_right, device_top)

@@ -10,7 +10,7 @@ The first cell built is the bitcell. Its cells, ports and checks are listed in t
 | --- | --- | --- |
 | bitcell | BL BLB WL Q QB VDD VSS | signoff drc, lvs, pex and lef, rows snm and snm_3sigma, own mirror-symmetry check |
 
-The bitcell is 3.680 um wide and 2.455 um high (9.03 um2, from `lerassist build`). Its pull-down, access and pull-up transistors are 0.30, 0.20 and 0.15 um wide at 0.13 um length. These are the starting point taken from the plan's bitcell scan until the cell sizer exists. The p-tap and n-tap strip lies along the top edge, so that a row mirrored about that edge shares it. BL and BLB run on Metal2 at the cell's sides, and VSS joins both halves on a Metal2 bar over the tie strip.
+The bitcell is 3.670 um wide and 2.455 um high, 9.01 um2 as `lerassist build column16` prints it. This is above the stretch row bitcell_area (at most 5 um2), which sign-off prints as missed. Its pull-down, access and pull-up transistors are 0.30, 0.20 and 0.15 um wide at 0.13 um length. These are the starting point taken from the plan's bitcell scan until the cell sizer exists. The p-tap and n-tap strip lies along the top edge, so that a row mirrored about that edge shares it. BL and BLB run on Metal2 at the cell's sides, and VSS joins both halves on a Metal2 bar over the tie strip.
 
 The devices, contacts, wells and implants are mirror images about the vertical axis. The cross-couple wiring is the one exception, because a latch that equals its own mirror would join Q to QB on the axis. Q therefore crosses on Metal1 at the gate-contact row and QB on Metal2, inside a band that the generator reports to the mirror check.
 

@@ -7,8 +7,7 @@ PYTHON    := $(VENV)/bin/python
 LERASSIST := $(VENV)/bin/lerassist
 BUILD     := build/column16
 
-export PDK_ROOT ?= /opt/pdk
-export PDK      := ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all setup build test checks signoff check
 

@@ -242,3 +242,11 @@ def test_a_failing_post_callable_names_the_folder(tmp_path):
     deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
     with pytest.raises(SpiceError, match=r"nmos_tt_1.2V_27C: post raised RuntimeError: no curve"):
         run_one(Run(deck, post=post_broken), tmp_path / "runs")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    from lerassist.spice import runner
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(runner.SpiceError, match="PDK_ROOT is not set"):
+        runner.spiceinit_path()

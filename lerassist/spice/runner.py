@@ -33,7 +33,9 @@ class FigureError(ValueError):
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise SpiceError("PDK_ROOT is not set, so the kit's models and .spiceinit can't be found")
+    return Path(os.environ["PDK_ROOT"])
 
 
 def spiceinit_path():

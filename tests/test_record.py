@@ -36,21 +36,14 @@ def test_committed_record_reads():
     assert sizes.pullup_w.m_as(um) == pytest.approx(0.15)
 
 
-def test_missing_field_fails(tmp_path):
-    path = write(tmp_path, GOOD.replace("pullup_w_um   = 0.15\n", ""))
-    with pytest.raises(RecordError, match="no field pullup_w_um"):
-        read_record(path)
-
-
-def test_negative_width_fails(tmp_path):
-    path = write(tmp_path, GOOD.replace("access_w_um   = 0.20", "access_w_um   = -0.20"))
-    with pytest.raises(RecordError, match="must be positive"):
-        read_record(path)
-
-
-def test_off_grid_width_fails(tmp_path):
-    path = write(tmp_path, GOOD.replace("pulldown_w_um = 0.30", "pulldown_w_um = 0.302"))
-    with pytest.raises(RecordError, match="off the 5 nm grid"):
+@pytest.mark.parametrize("old, new, message", [
+    ("pullup_w_um   = 0.15\n", "",                     "no field pullup_w_um"),
+    ("access_w_um   = 0.20",    "access_w_um   = -0.20", "must be positive"),
+    ("pulldown_w_um = 0.30",    "pulldown_w_um = 0.302", "off the 5 nm grid"),
+])
+def test_bad_field_fails(tmp_path, old, new, message):
+    path = write(tmp_path, GOOD.replace(old, new))
+    with pytest.raises(RecordError, match=message):
         read_record(path)
 
 

@@ -125,17 +125,15 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     bitline_contact_y = snap(edge_active + contact_in_active + half_contact)
     access_bottom = snap(bitline_contact_y + half_contact + contact_clearance(access_w, nmos_width))
     access_top = access_bottom + access_l
-    store_nmos_y = snap(access_top + contact_clearance(access_w, nmos_width) + half_contact)
-
-    pmos_bottom = snap(access_top + poly_to_active)
     # Both storage contacts share one row, so that one Metal1 bar covers them.
-    store_nmos_y = snap(max(pmos_bottom + contact_in_active + half_contact, store_nmos_y))
-    store_pmos_y = store_nmos_y
-    store_top = store_nmos_y + half_contact
+    pmos_bottom = snap(access_top + poly_to_active)
+    store_y = snap(max(access_top + contact_clearance(access_w, nmos_width) + half_contact,
+                       pmos_bottom + contact_in_active + half_contact))
+    store_top = store_y + half_contact
 
     gate_length = max(pulldown_l, pullup_l)
-    gate_bottom = snap(max(store_nmos_y + half_contact + contact_clearance(pulldown_w, nmos_width),
-                           store_pmos_y + half_contact + contact_clearance(pullup_w, pmos_width)))
+    gate_bottom = snap(store_top + max(contact_clearance(pulldown_w, nmos_width),
+                                       contact_clearance(pullup_w, pmos_width)))
     gate_top = gate_bottom + gate_length
     gate_centre = (gate_bottom + gate_top) / 2
 
@@ -174,7 +172,7 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     # NMOS strip: bitline contact, access channel, storage node, pull-down, source
     both("Activ", nmos_left, edge_active, nmos_right,
          access_bottom - contact_clearance(access_w, nmos_width) + contact_in_active)
-    both("Activ", nmos_x - access_w / 2, edge_active, nmos_x + access_w / 2, store_nmos_y)
+    both("Activ", nmos_x - access_w / 2, edge_active, nmos_x + access_w / 2, store_y)
     both("Activ", nmos_left, access_top + contact_clearance(access_w, nmos_width) - contact_in_active,
          nmos_right, device_top)
     if pulldown_w < nmos_width - 1e-9:
@@ -201,7 +199,7 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     both_contact(gate_contact_x, cross_y)
 
     # Word-line contact pad on the axis, below the storage row
-    word_contact_y = snap(store_nmos_y - via_pad_height / 2 - metal1_space - half_contact)
+    word_contact_y = snap(store_y - via_pad_height / 2 - metal1_space - half_contact)
     word_contact_y = min(word_contact_y, snap(access_bottom + access_l / 2))
     canvas.box("GatPoly", axis - pad / 2, word_contact_y - pad / 2,
                axis + pad / 2, max(access_top, word_contact_y + pad / 2))
@@ -209,8 +207,8 @@ def draw_bitcell(kit, sizes, name="bitcell"):
 
     # Diffusion contacts
     both_contact(nmos_x, bitline_contact_y)
-    both_contact(nmos_x, store_nmos_y)
-    both_contact(pmos_x, store_pmos_y)
+    both_contact(nmos_x, store_y)
+    both_contact(pmos_x, store_y)
     both_contact(nmos_x, supply_y)
     both_contact(pmos_x, supply_y)
     both_contact(tie_x, tie_y)
@@ -251,10 +249,8 @@ def draw_bitcell(kit, sizes, name="bitcell"):
 
     # Storage bars, the symmetric part
     store_bar_right = pmos_x + half_contact + metal1_endcap
-    both("Metal1", nmos_x - half_contact - metal1_endcap, store_nmos_y - half_contact,
-         store_bar_right, store_nmos_y + half_contact)
-    both("Metal1", pmos_x - half_contact, store_pmos_y - half_contact,
-         pmos_x + half_contact, store_pmos_y + half_contact)
+    both("Metal1", nmos_x - half_contact - metal1_endcap, store_y - half_contact,
+         store_bar_right, store_y + half_contact)
 
     # Gate contact pads, sized for a via and stretched towards the PMOS to
     # meet the least Metal1 area
@@ -286,20 +282,20 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     # axis, so Q crosses on Metal1 at the gate row and QB on Metal2.
     stub_right = snap(axis - metal1_space / 2)
     stub_left = stub_right - contact
-    canvas.box("Metal1", store_bar_right - 0.01, store_nmos_y - half_contact, stub_right,
-               store_nmos_y + half_contact)
-    canvas.box("Metal1", stub_left, store_nmos_y - half_contact, stub_right, cross_y + half_contact)
+    canvas.box("Metal1", store_bar_right - 0.01, store_y - half_contact, stub_right,
+               store_y + half_contact)
+    canvas.box("Metal1", stub_left, store_y - half_contact, stub_right, cross_y + half_contact)
     canvas.box("Metal1", stub_left, cross_y - half_contact,
                width - gate_contact_x, cross_y + half_contact)
 
     qb_via_x = snap(axis + metal1_space / 2 + via_pad_length / 2)
-    canvas.box("Metal1", qb_via_x - via_pad_length / 2, store_nmos_y - half_via_pad,
+    canvas.box("Metal1", qb_via_x - via_pad_length / 2, store_y - half_via_pad,
                max(qb_via_x + via_pad_length / 2, width - store_bar_right + 0.01),
-               store_nmos_y + half_via_pad)
-    canvas.via("Via1", qb_via_x, store_nmos_y)
+               store_y + half_via_pad)
+    canvas.via("Via1", qb_via_x, store_y)
     canvas.via("Via1", gate_contact_x, cross_y)
     half_via2 = via1 / 2 + via_in_metal2
-    canvas.box("Metal2", qb_via_x - half_via2, store_nmos_y - via1 / 2 - via_endcap_metal2,
+    canvas.box("Metal2", qb_via_x - half_via2, store_y - via1 / 2 - via_endcap_metal2,
                qb_via_x + half_via2, cross_y + half_via2)
     canvas.box("Metal2", gate_contact_x - via1 / 2 - via_endcap_metal2, cross_y - half_via2,
                qb_via_x + half_via2, cross_y + half_via2)
@@ -325,13 +321,13 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     canvas.pin("Metal2", "BL", bitline_left, height - 0.4, bitline_right, height - 0.2)
     canvas.pin("Metal2", "BLB", width - bitline_right, height - 0.4, width - bitline_left, height - 0.2)
     canvas.pin("Metal1", "WL", axis - 0.1, word_contact_y - 0.08, axis + 0.1, word_contact_y + 0.08)
-    canvas.pin("Metal1", "Q", nmos_x - 0.08, store_nmos_y - 0.08, nmos_x + 0.08, store_nmos_y + 0.08)
-    canvas.pin("Metal1", "QB", width - nmos_x - 0.08, store_nmos_y - 0.08, width - nmos_x + 0.08,
-               store_nmos_y + 0.08)
+    canvas.pin("Metal1", "Q", nmos_x - 0.08, store_y - 0.08, nmos_x + 0.08, store_y + 0.08)
+    canvas.pin("Metal1", "QB", width - nmos_x - 0.08, store_y - 0.08, width - nmos_x + 0.08,
+               store_y + 0.08)
     canvas.pin("Metal1", "VDD", axis - 0.08, supply_y - 0.08, axis + 0.08, supply_y + 0.08)
     canvas.pin("Metal2", "VSS", axis - 0.1, tie_y - 0.1, axis + 0.1, tie_y + 0.1)
 
-    window = (0.0, snap(min(store_nmos_y - half_via_pad, store_nmos_y - via1 / 2 - via_endcap_metal2)),
+    window = (0.0, snap(min(store_y - half_via_pad, store_y - via1 / 2 - via_endcap_metal2)),
               width, snap(cross_top))
     geometry = BitcellGeometry(width=width, height=height, bitline_layer="Metal2",
                                bitline_width=metal2_width, bitline_x=bitline_left,

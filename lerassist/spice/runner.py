@@ -15,7 +15,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT        = "ihp-sg13g2"
+from lerassist.kit import KitError, load_kit
+
 PROCESSES  = ("tt", "ss", "ff", "sf", "fs")
 CAPS       = ("typ", "bcs", "wcs")
 DECK_NAME  = "deck.sp"
@@ -32,14 +33,15 @@ class FigureError(ValueError):
     pass
 
 
-def pdk_root():
-    if not os.environ.get("PDK_ROOT"):
-        raise SpiceError("PDK_ROOT is not set, so the kit's models and .spiceinit can't be found")
-    return Path(os.environ["PDK_ROOT"])
+def kit_root():
+    try:
+        return load_kit().root
+    except KitError as error:
+        raise SpiceError(str(error)) from None
 
 
 def spiceinit_path():
-    return pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
 # ----------------------------------------------------------------------
@@ -231,8 +233,8 @@ def run_environment(run, folder):
     # A user's SPICE_USERINIT_DIR would hide the start-up file beside the deck, so it is dropped.
     environment.pop("SPICE_USERINIT_DIR", None)
     environment |= {
-        "PDK":                  KIT,
-        "PDK_ROOT":             str(pdk_root()),
+        "PDK":                  kit_root().name,
+        "PDK_ROOT":             str(kit_root().parent),
         "OMP_NUM_THREADS":      "1",
         "OPENBLAS_NUM_THREADS": "1",
         "SIGNOFF_DIR":          str(folder),

@@ -120,3 +120,22 @@ def test_pulldown_widened_on_one_side_fails_the_mirror_check(kit, tmp_path):
     canvas.write(tmp_path / "bitcell.gds")
     findings = mirror_findings(tmp_path / "bitcell.gds", window=geometry.crossing_window, kit=kit)
     assert [finding.layer for finding in findings] == ["Activ"]
+
+
+def test_crossing_window_is_symmetric_and_clear_of_the_bitlines(kit):
+    _, geometry = draw_bitcell(kit, read_record().bitcell)
+    x1, y1, x2, y2 = geometry.crossing_window
+    bitline_edge = geometry.bitline_x + geometry.bitline_width
+    assert x1 + x2 == pytest.approx(geometry.width, abs=1e-9)
+    assert bitline_edge < x1 < x2 < geometry.width - bitline_edge
+    assert 0.0 < y1 < y2 < geometry.height
+
+
+def test_other_sizes_pass_the_mirror_check_with_their_window(kit, tmp_path):
+    from lerassist.checks.features import mirror_findings
+
+    sizes = dataclasses.replace(read_record().bitcell, pulldown_w=Quantity(0.40, um),
+                                access_w=Quantity(0.25, um), access_l=Quantity(0.15, um))
+    canvas, geometry = draw_bitcell(kit, sizes)
+    canvas.write(tmp_path / "bitcell.gds")
+    assert mirror_findings(tmp_path / "bitcell.gds", window=geometry.crossing_window, kit=kit) == []

@@ -1,6 +1,9 @@
 # ======================================================================
-# test_features.py   mirror-symmetry check on synthetic bitcells
+# test_features.py   mirror-symmetry check on synthetic and drawn bitcells
 # ======================================================================
+
+import json
+from dataclasses import asdict
 
 import klayout.db as db
 import pytest
@@ -8,14 +11,17 @@ import pytest
 from lerassist.checks import features
 from lerassist.checks.features import FeatureError, mirror_findings
 from lerassist.kit import load_kit
+from lerassist.layout.bitcell import draw_bitcell
+from lerassist.record import read_record
 
-WINDOW = (0.95, 0.60, 1.45, 0.95)
+WINDOW = (1.00, 0.66, 1.40, 0.90)
 
 # ----------------------------------------------------------------------
 # Synthetic bitcell
 # ----------------------------------------------------------------------
 # 2.4 by 1.6 um, centre line at x = 1.2 um. The Q strap crosses the centre
-# line on Metal1 and QB passes over it on Metal2, both inside WINDOW.
+# line on Metal1 and QB passes over it on Metal2. WINDOW is the box of their
+# differences from the mirror, the Metal2 one setting all four edges.
 
 SHAPES = [
     ("prBoundary", (0.00, 0.00, 2.40, 1.60)),
@@ -118,23 +124,112 @@ def test_pull_down_5nm_wider_fails(draw, kit, old, new):
 
 
 def test_metal2_inside_window_passes(draw, kit):
-    shapes = SHAPES + [("Metal2", (1.00, 0.62, 1.10, 0.69))]
+    shapes = SHAPES + [("Metal2", (1.02, 0.67, 1.08, 0.70))]
     assert mirror_findings(draw(shapes), window=WINDOW, kit=kit) == []
 
 
 def test_metal2_across_window_edge_fails(draw, kit):
-    shapes = SHAPES + [("Metal2", (0.90, 0.62, 1.10, 0.69))]
+    shapes = SHAPES + [("Metal2", (0.90, 0.62, 1.05, 0.70))]
     assert layers_of(mirror_findings(draw(shapes), window=WINDOW, kit=kit)) == {"Metal2"}
 
 
 def test_activ_inside_window_fails(draw, kit):
-    shapes = SHAPES + [("Activ", (1.00, 0.62, 1.10, 0.69))]
+    shapes = SHAPES + [("Activ", (1.02, 0.67, 1.08, 0.70))]
     assert layers_of(mirror_findings(draw(shapes), window=WINDOW, kit=kit)) == {"Activ"}
+
+
+# ----------------------------------------------------------------------
+# Crossing window
+# ----------------------------------------------------------------------
+
+def grown(window, side, amount):
+    """window with one side moved outwards by amount um."""
+    x1, y1, x2, y2 = window
+    return {"left":   (round(x1 - amount, 6), y1, x2, y2),
+            "bottom": (x1, round(y1 - amount, 6), x2, y2),
+            "right":  (x1, y1, round(x2 + amount, 6), y2),
+            "top":    (x1, y1, x2, round(y2 + amount, 6))}[side]
+
+
+SIDES = ("left", "bottom", "right", "top")
 
 
 def test_window_off_the_centre_line(draw, kit):
     with pytest.raises(FeatureError, match="does not cross the centre line"):
         mirror_findings(draw(), window=(0.2, 0.6, 1.1, 0.95), kit=kit)
+
+
+@pytest.mark.parametrize("window, message", [
+    ((1.00, 0.66, 1.40),                   "not four numbers"),
+    ((1.00, 0.66, 1.40, 0.90, 0.0),        "not four numbers"),
+    (("1.00", "0.66", "1.40", "0.90"),     "not four numbers"),
+    ((1.00, 0.66, 1.40, float("nan")),     "not four numbers"),
+    ((1.00, 0.66, float("inf"), 0.90),     "not four numbers"),
+    ((1.00, 0.66, 1.40, None),             "not four numbers"),
+    ((True, 0.66, 1.40, 0.90),             "not four numbers"),
+    (1.00,                                 "not four numbers"),
+    ((1.00, 0.66, 1.00, 0.90),             "has no area"),
+    ((1.00, 0.66, 1.40, 0.66),             "has no area"),
+    ((1.40, 0.66, 1.00, 0.90),             "has no area"),
+    ((1.00, 0.66, 1.40, 0.9005),           "off the 0.001 um database grid"),
+    ((-0.001, 0.66, 1.40, 0.90),           "does not lie inside"),
+    ((1.00, -0.001, 1.40, 0.90),           "does not lie inside"),
+    ((1.00, 0.66, 2.401, 0.90),            "does not lie inside"),
+    ((1.00, 0.66, 1.40, 1.601),            "does not lie inside"),
+    ((-0.04, -0.04, 2.44, 1.64),           "does not lie inside"),
+])
+def test_unfit_window_is_refused(draw, kit, window, message):
+    with pytest.raises(FeatureError, match=message):
+        mirror_findings(draw(), window=window, kit=kit)
+
+
+def test_window_on_the_cell_edges_is_not_refused(draw, kit):
+    findings = mirror_findings(draw(), window=(0.0, 0.0, 2.4, 1.6), kit=kit)
+    assert {finding.kind for finding in findings} == {"slack"}
+    assert len(findings) == 4
+
+
+@pytest.mark.parametrize("amount", [0.001, 0.005, 0.040])
+@pytest.mark.parametrize("side", SIDES)
+def test_window_with_slack_fails(draw, kit, side, amount):
+    window = grown(WINDOW, side, amount)
+    findings = mirror_findings(draw(), window=window, kit=kit)
+    assert [(finding.layer, finding.kind) for finding in findings] == [("window", "slack")]
+    assert findings[0].detail == f"{side} edge lies {amount:.3f} um beyond the crossing"
+    x1, y1, x2, y2 = window
+    strip = {"left":   (x1, y1, WINDOW[0], y2),
+             "bottom": (x1, y1, x2, WINDOW[1]),
+             "right":  (WINDOW[2], y1, x2, y2),
+             "top":    (x1, WINDOW[3], x2, y2)}[side]
+    assert findings[0].location == pytest.approx(strip, abs=0.0005)
+
+
+def test_slack_on_two_sides_gives_two_findings(draw, kit):
+    window = grown(grown(WINDOW, "left", 0.005), "top", 0.010)
+    details = [finding.detail for finding in mirror_findings(draw(), window=window, kit=kit)]
+    assert details == ["left edge lies 0.005 um beyond the crossing",
+                       "top edge lies 0.010 um beyond the crossing"]
+
+
+@pytest.mark.parametrize("side, layers", [
+    ("left",   {"Metal1", "Metal2"}),
+    ("bottom", {"Metal2"}),
+    ("right",  {"Metal1", "Metal2"}),
+    ("top",    {"Metal2"}),
+])
+def test_window_short_of_the_crossing_fails(draw, kit, side, layers):
+    findings = mirror_findings(draw(), window=grown(WINDOW, side, -0.005), kit=kit)
+    assert layers_of(findings) == layers
+
+
+def test_window_over_a_symmetric_cell_fails(draw, kit):
+    crossing = [("Metal1", (1.00, 0.70, 1.30, 0.86)), ("Via1", (1.16, 0.68, 1.35, 0.87)),
+                ("Metal2", (1.10, 0.66, 1.40, 0.90))]
+    shapes = [shape for shape in SHAPES if shape not in crossing]
+    assert len(shapes) == len(SHAPES) - 3
+    assert mirror_findings(draw(shapes), kit=kit) == []
+    findings = mirror_findings(draw(shapes), window=WINDOW, kit=kit)
+    assert [finding.detail for finding in findings] == ["the window excuses no metal or via difference"]
 
 
 def test_cell_without_activ_fails(draw, kit):
@@ -185,14 +280,19 @@ def run(arguments):
 
 
 def test_command_passes(draw, capsys):
-    assert run(["mirror", draw(), "--window", "0.95,0.6,1.45,0.95"]) == 0
+    assert run(["mirror", draw(), "--window", "1.0,0.66,1.4,0.9"]) == 0
     assert "PASS" in capsys.readouterr().out
 
 
 def test_command_reports_findings(draw, capsys):
     shapes = replaced(SHAPES, ("Activ", (0.20, 0.20, 0.50, 0.90)), ("Activ", (0.20, 0.20, 0.505, 0.90)))
-    assert run(["mirror", draw(shapes), "--window", "0.95,0.6,1.45,0.95"]) == 1
+    assert run(["mirror", draw(shapes), "--window", "1.0,0.66,1.4,0.9"]) == 1
     assert "Activ" in capsys.readouterr().out
+
+
+def test_command_refuses_an_unfit_window(draw, capsys):
+    assert run(["mirror", draw(), "--window", "1.0,0.66,1.0,0.9"]) == 2
+    assert "has no area" in capsys.readouterr().err
 
 
 def test_command_missing_gds(tmp_path, capsys):
@@ -210,3 +310,137 @@ def test_command_unreadable_gds(tmp_path, capsys):
 def test_command_cell_absent(draw, capsys):
     assert run(["mirror", draw(cell="precharge")]) == 2
     assert "no cell bitcell" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Drawn bitcell and its geometry record
+# ----------------------------------------------------------------------
+# The generator used to report a band across the whole cell between these
+# heights, which hid any one-sided metal beside the bitlines.
+
+OLD_BAND_BOTTOM = 0.68
+OLD_BAND_TOP    = 1.295
+
+
+@pytest.fixture
+def built(tmp_path, kit):
+    """Writes the drawn bitcell, with extra boxes, and its geometry record."""
+    def write(extra=()):
+        canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+        for layer, box in extra:
+            canvas.box(layer, *box)
+        gds = tmp_path / "bitcell.gds"
+        canvas.write(gds)
+        record = tmp_path / "bitcell.json"
+        record.write_text(json.dumps(asdict(geometry), indent=2) + "\n")
+        return gds, record, geometry
+    return write
+
+
+def with_window(record, window):
+    """A copy of a geometry record that reports another window."""
+    data = json.loads(record.read_text())
+    data["crossing_window"] = window
+    path = record.with_name("bitcell_changed.json")
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_generator_window_passes(built, kit):
+    gds, _, geometry = built()
+    assert mirror_findings(gds, window=geometry.crossing_window, kit=kit) == []
+
+
+def test_old_band_is_caught(built, kit):
+    gds, _, geometry = built()
+    findings = mirror_findings(gds, window=(0.0, OLD_BAND_BOTTOM, geometry.width, OLD_BAND_TOP), kit=kit)
+    assert {finding.layer for finding in findings} == {"window"}
+    assert {finding.detail.split()[0] for finding in findings} == {"left", "right", "top"}
+
+
+@pytest.mark.parametrize("side", ["BL", "BLB"])
+def test_one_sided_bitline_stub_fails(built, kit, side):
+    _, _, geometry = built()
+    bitline_right = geometry.bitline_x + geometry.bitline_width
+    stub = (bitline_right, 0.80, bitline_right + 0.10, 1.00)
+    if side == "BLB":
+        stub = (geometry.width - stub[2], stub[1], geometry.width - stub[0], stub[3])
+    assert OLD_BAND_BOTTOM < stub[1] < stub[3] < OLD_BAND_TOP
+
+    gds, _, geometry = built([("Metal2", stub)])
+    findings = mirror_findings(gds, window=geometry.crossing_window, kit=kit)
+    assert [finding.layer for finding in findings] == ["Metal2"]
+    left = min(stub[0], geometry.width - stub[2])
+    expected = (left, stub[1], geometry.width - left, stub[3])
+    assert findings[0].location == pytest.approx(expected, abs=0.0005)
+    assert findings[0].area.m_as("um**2") == pytest.approx(2 * 0.10 * 0.20)
+
+
+def test_command_generator_record_passes(built, capsys):
+    gds, record, _ = built()
+    assert run(["mirror", gds, "--geometry", record]) == 0
+    assert "PASS" in capsys.readouterr().out
+
+
+def test_command_refuses_a_window_beside_a_record(built, capsys):
+    gds, record, _ = built()
+    assert run(["mirror", gds, "--geometry", record, "--window", "0,0,3.67,2.455"]) == 2
+    assert "not allowed with argument" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_command_catches_a_40nm_larger_window(built, capsys, side):
+    gds, record, geometry = built()
+    window = grown(geometry.crossing_window, side, 0.040)
+    assert run(["mirror", gds, "--geometry", with_window(record, window)]) == 1
+    output = capsys.readouterr().out
+    assert f"{side} edge lies 0.040 um beyond the crossing" in output
+    assert "FAIL  1 finding" in output
+
+
+def test_command_refuses_five_numbers(built, capsys):
+    gds, record, geometry = built()
+    window = list(geometry.crossing_window) + [0.0]
+    assert run(["mirror", gds, "--geometry", with_window(record, window)]) == 2
+    assert "not four numbers" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("flat", ["width", "height"])
+def test_command_refuses_zero_area(built, capsys, flat):
+    gds, record, geometry = built()
+    x1, y1, x2, y2 = geometry.crossing_window
+    window = (x1, y1, x1, y2) if flat == "width" else (x1, y1, x2, y1)
+    assert run(["mirror", gds, "--geometry", with_window(record, window)]) == 2
+    assert "has no area" in capsys.readouterr().err
+
+
+def test_command_refuses_a_window_larger_than_the_cell(built, capsys):
+    gds, record, geometry = built()
+    window = (-0.04, -0.04, geometry.width + 0.04, geometry.height + 0.04)
+    assert run(["mirror", gds, "--geometry", with_window(record, window)]) == 2
+    assert "does not lie inside" in capsys.readouterr().err
+
+
+def test_command_refuses_a_missing_record(built, capsys, tmp_path):
+    gds, _, _ = built()
+    assert run(["mirror", gds, "--geometry", tmp_path / "absent.json"]) == 2
+    assert "no geometry record" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content", [
+    '{"width": 3.67, "height": 2.455}',
+    '{"crossing_window": null}',
+    '[0.695, 0.68, 2.975, 1.29]',
+])
+def test_command_refuses_a_record_without_window(built, capsys, content):
+    gds, record, _ = built()
+    record.write_text(content)
+    assert run(["mirror", gds, "--geometry", record]) == 2
+    assert "no crossing_window" in capsys.readouterr().err
+
+
+def test_command_refuses_a_garbled_record(built, capsys):
+    gds, record, _ = built()
+    record.write_text('{"crossing_window": [0.695, 0.68,')
+    assert run(["mirror", gds, "--geometry", record]) == 2
+    assert "no geometry record" in capsys.readouterr().err

@@ -2,15 +2,20 @@
 # test_runner.py   batch ngspice runner, parser and deck composition
 # ======================================================================
 
+import os
+import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from lerassist.spice import runner
 from lerassist.spice.runner import (FigureError, Run, SpiceError, compose, parse_figures, run_batch, run_one,
                                     spiceinit_path)
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+needs_ngspice = pytest.mark.needs_ngspice
 
 
 def write_deck(folder, name, body):
@@ -54,8 +59,9 @@ def test_parser_reads_every_figure_line():
     assert figures == {"tdelay": 1e-9, "vpeak": -0.125, "snm_mv": 234.813, "id_ua": 400.5261}
 
 
-def test_parser_keeps_the_last_of_a_repeated_name():
-    assert parse_figures("trip_v = 0.61\ntrip_v = 0.62\n")["trip_v"] == 0.62
+@pytest.mark.parametrize("first, last", [(0.61, 0.62), (0.62, 0.61)])
+def test_parser_keeps_the_last_of_a_repeated_name(first, last):
+    assert parse_figures(f"trip_v = {first}\ntrip_v = {last}\n")["trip_v"] == last
 
 
 @pytest.mark.parametrize("line", ["snm_mv = 23.4.5", "snm_mv = 12abc", "snm_mv = -", "snm_mv = nan",
@@ -115,6 +121,35 @@ def test_compose_loads_nominal_models_without_a_seed(tmp_path):
     text = compose(Run(deck))
     assert ".lib cornerMOSlv.lib mos_tt\n" in text and ".lib cornerCAP.lib cap_typ\n" in text
     assert "mismatch" not in text
+
+
+@pytest.mark.parametrize("line, kept", [
+    (".param vdd=1.2",                      None),
+    (".param vdd=1.2 $ default",            None),
+    (".PARAM VDD = 1.2 ; default",          None),
+    (".param vdd={1.2}",                    None),
+    (".param vdd='1.2'",                    None),
+    (".param a=1 vdd=1.2 b=2",              ".param a=1 b=2"),
+    (".param a=1, vdd=1.2",                 ".param a=1"),
+    (".param a=1\n+ vdd=1.2",               ".param a=1"),
+    (".param vdd_low=0.8",                  ".param vdd_low=0.8"),
+    (".param half={vdd/2}",                 ".param half={vdd/2}"),
+])
+def test_compose_drops_every_supply_default(tmp_path, line, kept):
+    deck = write_deck(tmp_path, "bench.sp", f"* bench\n{line}\nv1 a 0 {{vdd}}\nr1 a 0 1k\n.op\n.end\n")
+    body = compose(Run(deck, vdd=0.9)).split(".param vdd=0.9\n", 1)[1]
+    assert not re.search(r"(?<![\w.])vdd\s*=\s*[{'\d]", body, re.I)
+    if kept is None:
+        assert ".param" not in body.split(".csparam")[0]
+    else:
+        assert re.sub(r"\s+", " ", kept) in re.sub(r"[ \t]+", " ", body)
+
+
+def test_compose_refuses_a_deck_that_alters_the_supply(tmp_path):
+    deck = write_deck(tmp_path, "bench.sp", "* bench\nv1 a 0 1\nr1 a 0 1k\n.op\n.control\n"
+                      "alterparam vdd = 1.2\nreset\nrun\n.endc\n.end\n")
+    with pytest.raises(SpiceError, match="changes the supply"):
+        compose(Run(deck, vdd=0.9))
 
 
 @pytest.mark.parametrize("change", [{"process": "xx"}, {"cap": "low"}, {"seed": 0}, {"vdd": -1.0}])
@@ -250,3 +285,157 @@ def test_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(runner.SpiceError, match="PDK_ROOT is not set"):
         runner.spiceinit_path()
+
+
+# ----------------------------------------------------------------------
+# Supply of the run
+# ----------------------------------------------------------------------
+
+SUPPLY_DECK = """* supply from the deck's own default
+.param vdd=1.2 $ default
+v1 a 0 {0.5*vdd}
+r1 a 0 1k
+.op
+.control
+run
+let half_v = v(a)
+print half_v
+.endc
+.end
+"""
+
+
+@needs_ngspice
+def test_the_deck_default_does_not_override_the_corner_supply(tmp_path):
+    deck = write_deck(tmp_path, "supply.sp", SUPPLY_DECK)
+    figures = run_one(Run(deck, vdd=0.9, expect=("half_v",)), tmp_path / "runs")
+    assert figures["half_v"] == pytest.approx(0.45, abs=1e-9)
+
+
+@needs_ngspice
+def test_a_supply_set_in_an_included_file_raises(tmp_path):
+    write_deck(tmp_path, "supply.inc", ".param vdd=1.2\n")
+    deck = write_deck(tmp_path, "included.sp", SUPPLY_DECK.replace(".param vdd=1.2 $ default", ".include supply.inc"))
+    with pytest.raises(SpiceError, match=r"ran at 1.2 V, not 0.9 V"):
+        run_one(Run(deck, vdd=0.9), tmp_path / "runs")
+
+
+@needs_ngspice
+def test_a_run_that_does_not_report_its_supply_raises(tmp_path):
+    deck = write_deck(tmp_path, "quits.sp", SUPPLY_DECK.replace(".endc", "quit\n.endc"))
+    with pytest.raises(SpiceError, match="did not report its supply"):
+        run_one(Run(deck, vdd=0.9), tmp_path / "runs")
+
+
+# ----------------------------------------------------------------------
+# Failure paths
+# ----------------------------------------------------------------------
+
+def fake_ngspice(folder, script):
+    """A folder holding an executable named ngspice that runs the given shell lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return folder
+
+
+def test_a_time_out_raises_and_returns_no_partial_log(tmp_path, monkeypatch):
+    # The stand-in prints a figure and a temperature first, so a runner that read the partial log would pass.
+    fake = fake_ngspice(tmp_path / "bin", 'echo "Doing analysis at TEMP = 27.0"\necho "id_ua = 400"\nexec sleep 60\n')
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    with pytest.raises(SpiceError, match="ngspice had not finished after 0.01 minutes"):
+        run_one(Run(deck, expect=("id_ua",), minutes=0.01), tmp_path / "runs")
+
+
+@needs_ngspice
+def test_a_post_time_out_raises(tmp_path):
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    with pytest.raises(SpiceError, match="post had not finished"):
+        run_one(Run(deck, post='echo "late_mv = 1"; exec sleep 60', minutes=0.05), tmp_path / "runs")
+
+
+def test_a_missing_ngspice_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        run_one(Run(deck), tmp_path / "runs")
+
+
+def test_a_missing_start_up_file_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "spiceinit_path", lambda: tmp_path / "kit" / ".spiceinit")
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    with pytest.raises(SpiceError, match="start-up file .* is missing"):
+        run_one(Run(deck), tmp_path / "runs")
+
+
+# ----------------------------------------------------------------------
+# Figures against a second simulation and a hand calculation
+# ----------------------------------------------------------------------
+
+@needs_ngspice
+def test_drain_current_equals_a_direct_ngspice_run(tmp_path):
+    deck = write_deck(tmp_path, "nmos.sp", NMOS_DECK)
+    figures = run_one(Run(deck, process="ss", vdd=0.9, temp=-40, expect=("id_ua",)), tmp_path / "runs")
+
+    # the same device at the same corner, written out in full and run without the runner
+    direct = tmp_path / "direct"
+    direct.mkdir()
+    shutil.copyfile(spiceinit_path(), direct / ".spiceinit")
+    (direct / "nmos.sp").write_text(
+        NMOS_DECK.replace(".lib cornerMOSlv.lib mos_tt", ".lib cornerMOSlv.lib mos_ss\n.temp -40")
+                 .replace("{vdd}", "0.9"))
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "nmos.sp"], cwd=direct, env=environment,
+                          capture_output=True, text=True, check=True)
+    current = float(re.search(r"^id_ua = (\S+)", done.stdout, re.M)[1])
+
+    assert figures["id_ua"] == pytest.approx(current, rel=1e-5)
+    assert 100 < current < 1000
+
+
+RESISTOR_DECK = """* resistor current
+vd d 0 {vdd}
+r1 d 0 1k
+.op
+.control
+run
+let i_ua = -i(vd) * 1e6
+print i_ua
+.endc
+.end
+"""
+
+
+@needs_ngspice
+def test_resistor_current_equals_the_hand_figure(tmp_path):
+    deck = write_deck(tmp_path, "resistor.sp", RESISTOR_DECK)
+    figures = run_one(Run(deck, vdd=0.9, expect=("i_ua",)), tmp_path / "runs")
+    assert figures["i_ua"] == pytest.approx(0.9 / 1e3 * 1e6, rel=1e-6)
+
+
+# The post burns a fixed count of loop turns and prints its own CPU time.
+BURN = f"{sys.executable} -c \"import time; sum(i * i for i in range(12_000_000)); print(f'burn_s = {{time.process_time()}}')\""
+
+
+@needs_ngspice
+def test_cpu_seconds_count_the_post_once(tmp_path):
+    deck = write_deck(tmp_path, "resistor.sp", RESISTOR_DECK)
+    figures = run_one(Run(deck, post=BURN, expect=("burn_s",)), tmp_path / "runs")
+    assert figures["burn_s"] > 0.5
+    assert figures["burn_s"] <= figures.cpu_seconds < figures["burn_s"] + 0.5
+
+
+# ----------------------------------------------------------------------
+# Tests without ngspice
+# ----------------------------------------------------------------------
+
+def test_a_test_that_needs_ngspice_fails_without_it(tmp_path):
+    target = f"{Path(__file__).resolve()}::test_resistor_current_equals_the_hand_figure"
+    environment = dict(os.environ, PATH=str(tmp_path))
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", target],
+                          cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "ngspice is not on PATH, and this test needs it" in done.stdout
+    assert "skipped" not in done.stdout

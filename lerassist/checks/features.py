@@ -4,8 +4,10 @@
 
 import argparse
 import json
+import math
 import sys
 from dataclasses import dataclass
+from numbers import Real
 from pathlib import Path
 
 import klayout.db as db
@@ -89,11 +91,14 @@ def cell_extent(layout, cell, kit):
 # ----------------------------------------------------------------------
 
 def _shape_findings(layout, cell, kit, mirror, excused):
+    """Findings, and the box of the metal and via differences that the window excuses."""
     findings = []
+    crossing = db.Box()
     for name in DEVICE_LAYERS + WIRING_LAYERS:
         region = _region(layout, cell, kit.layer(name))
         difference = region ^ region.transformed(mirror)
         if name in WIRING_LAYERS and excused is not None:
+            crossing += (difference & excused).bbox()
             difference -= excused
         if difference.is_empty():
             continue
@@ -104,6 +109,75 @@ def _shape_findings(layout, cell, kit, mirror, excused):
             detail   = f"{area:.6f} um2 differs from its mirror",
             location = _microns(layout, difference.bbox()),
             area     = Quantity(area, um ** 2),
+        ))
+    return findings, crossing
+
+
+# ----------------------------------------------------------------------
+# Crossing window
+# ----------------------------------------------------------------------
+
+def _window_box(window, layout, extent, cell):
+    """The window on the database grid, or FeatureError when it is no fit box."""
+    try:
+        values = tuple(window)
+    except TypeError:
+        values = ()
+    numeric = all(isinstance(value, Real) and not isinstance(value, bool)
+                  and math.isfinite(value) for value in values)
+    if len(values) != 4 or not numeric:
+        raise FeatureError(f"window {window!r} is not four numbers x1, y1, x2, y2 in um")
+
+    x1, y1, x2, y2 = values
+    if not (x1 < x2 and y1 < y2):
+        raise FeatureError(f"window {window} has no area, x1 < x2 and y1 < y2 are needed")
+
+    # Edges between grid points are refused so that the slack test compares
+    # whole database units and misses nothing.
+    grid = [value / layout.dbu for value in values]
+    if any(abs(point - round(point)) > 1e-3 for point in grid):
+        raise FeatureError(f"window {window} is off the {layout.dbu:g} um database grid")
+    box = db.Box(*(round(point) for point in grid))
+
+    if not box.inside(extent):
+        place = ", ".join(f"{value:.3f}" for value in _microns(layout, extent))
+        raise FeatureError(f"window {window} does not lie inside the extent ({place}) "
+                           f"of cell {cell}")
+
+    # A difference always shows at a spot and at its mirror image, so only
+    # the part of the window that its own mirror covers excuses anything.
+    centre = (extent.left + extent.right) / 2
+    if not box.left < centre < box.right:
+        raise FeatureError(f"window {window} does not cross the centre line "
+                           f"x = {centre * layout.dbu:.4f} um of cell {cell}")
+    return box
+
+
+def _window_findings(layout, box, crossing):
+    """Sides of the window that stand off the crossing it excuses."""
+    if crossing.empty():
+        return [Finding(
+            layer    = "window",
+            kind     = "slack",
+            detail   = "the window excuses no metal or via difference",
+            location = _microns(layout, box),
+        )]
+
+    sides = (
+        ("left",   crossing.left - box.left,    db.Box(box.left, box.bottom, crossing.left, box.top)),
+        ("bottom", crossing.bottom - box.bottom, db.Box(box.left, box.bottom, box.right, crossing.bottom)),
+        ("right",  box.right - crossing.right,  db.Box(crossing.right, box.bottom, box.right, box.top)),
+        ("top",    box.top - crossing.top,      db.Box(box.left, crossing.top, box.right, box.top)),
+    )
+    findings = []
+    for side, slack, strip in sides:
+        if slack == 0:
+            continue
+        findings.append(Finding(
+            layer    = "window",
+            kind     = "slack",
+            detail   = f"{side} edge lies {slack * layout.dbu:.3f} um beyond the crossing",
+            location = _microns(layout, strip),
         ))
     return findings
 
@@ -172,7 +246,9 @@ def mirror_findings(path, cell="bitcell", window=None, kit=None, ports=BITCELL_P
     """Differences between a cell and its mirror about its vertical centre line.
 
     window is (x1, y1, x2, y2) in um, the one box where metal and via layers
-    may differ from their mirror. Device layers and labels are compared everywhere.
+    may differ from their mirror. It must lie inside the cell, cross its centre
+    line and fit the metal and via differences inside it on all four sides.
+    Device layers and labels are compared everywhere.
     """
     kit = kit if kit is not None else load_kit()
     layout, top = read_cell(path, cell)
@@ -186,27 +262,18 @@ def mirror_findings(path, cell="bitcell", window=None, kit=None, ports=BITCELL_P
     mirror = db.Trans(db.Trans.M90, db.Vector(extent.left + extent.right, 0))
 
     # Crossing window
-    excused = None
-    if window is not None:
-        x1, y1, x2, y2 = window
-        box = db.DBox(x1, y1, x2, y2).to_itype(layout.dbu)
-        centre = (extent.left + extent.right) / 2
-        if box.empty() or box.width() == 0 or box.height() == 0:
-            raise FeatureError(f"window {window} is not a box")
-
-        # A difference always shows at a spot and at its mirror image, so only
-        # the part of the window that its own mirror covers excuses anything.
-        if not box.left < centre < box.right:
-            raise FeatureError(f"window {window} does not cross the centre line "
-                               f"x = {centre * layout.dbu:.4f} um of cell {cell}")
-        excused = db.Region(box)
+    box = None if window is None else _window_box(window, layout, extent, cell)
+    excused = None if box is None else db.Region(box)
 
     # Findings
     findings = []
     if _region(layout, top, kit.layer("Activ")).is_empty():
         findings.append(Finding(layer="Activ", kind="area", detail="no shapes, nothing to compare",
                                 location=_microns(layout, extent)))
-    findings += _shape_findings(layout, top, kit, mirror, excused)
+    shape_findings, crossing = _shape_findings(layout, top, kit, mirror, excused)
+    findings += shape_findings
+    if box is not None:
+        findings += _window_findings(layout, box, crossing)
     findings += _label_findings(layout, top, kit, mirror, ports, extent)
     return findings
 
@@ -232,8 +299,9 @@ def main(argv=None):
     mirror = commands.add_parser("mirror", help="compare a cell with its mirror image")
     mirror.add_argument("gds", help="layout file")
     mirror.add_argument("--cell", default="bitcell")
-    mirror.add_argument("--window", type=parse_window, help="crossing window x1,y1,x2,y2 in um")
-    mirror.add_argument("--geometry", help="the generator's geometry record holding the window")
+    source = mirror.add_mutually_exclusive_group()
+    source.add_argument("--window", type=parse_window, help="crossing window x1,y1,x2,y2 in um")
+    source.add_argument("--geometry", help="the generator's geometry record holding the window")
     mirror.add_argument("--ports", default=",".join(BITCELL_PORTS),
                         help="labels that must be present, comma separated")
     arguments = parser.parse_args(argv)
@@ -242,9 +310,12 @@ def main(argv=None):
     if arguments.geometry:
         try:
             record = json.loads(Path(arguments.geometry).read_text())
-            arguments.window = parse_window(",".join(str(value) for value in record["crossing_window"]))
-        except (OSError, ValueError, KeyError, TypeError, argparse.ArgumentTypeError) as error:
-            print(f"mirror: no crossing window in {arguments.geometry} ({error})", file=sys.stderr)
+        except (OSError, ValueError) as error:
+            print(f"mirror: no geometry record in {arguments.geometry} ({error})", file=sys.stderr)
+            sys.exit(2)
+        arguments.window = record.get("crossing_window") if isinstance(record, dict) else None
+        if arguments.window is None:
+            print(f"mirror: no crossing_window in {arguments.geometry}", file=sys.stderr)
             sys.exit(2)
 
     # Check and report

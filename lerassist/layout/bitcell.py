@@ -282,23 +282,27 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     # axis, so Q crosses on Metal1 at the gate row and QB on Metal2.
     stub_right = snap(axis - metal1_space / 2)
     stub_left = stub_right - contact
-    canvas.box("Metal1", store_bar_right - 0.01, store_y - half_contact, stub_right,
-               store_y + half_contact)
-    canvas.box("Metal1", stub_left, store_y - half_contact, stub_right, cross_y + half_contact)
-    canvas.box("Metal1", stub_left, cross_y - half_contact,
-               width - gate_contact_x, cross_y + half_contact)
+    crossing = [
+        canvas.box("Metal1", store_bar_right - 0.01, store_y - half_contact, stub_right,
+                   store_y + half_contact),
+        canvas.box("Metal1", stub_left, store_y - half_contact, stub_right, cross_y + half_contact),
+        canvas.box("Metal1", stub_left, cross_y - half_contact,
+                   width - gate_contact_x, cross_y + half_contact),
+    ]
 
     qb_via_x = snap(axis + metal1_space / 2 + via_pad_length / 2)
-    canvas.box("Metal1", qb_via_x - via_pad_length / 2, store_y - half_via_pad,
-               max(qb_via_x + via_pad_length / 2, width - store_bar_right + 0.01),
-               store_y + half_via_pad)
-    canvas.via("Via1", qb_via_x, store_y)
-    canvas.via("Via1", gate_contact_x, cross_y)
     half_via2 = via1 / 2 + via_in_metal2
-    canvas.box("Metal2", qb_via_x - half_via2, store_y - via1 / 2 - via_endcap_metal2,
-               qb_via_x + half_via2, cross_y + half_via2)
-    canvas.box("Metal2", gate_contact_x - via1 / 2 - via_endcap_metal2, cross_y - half_via2,
-               qb_via_x + half_via2, cross_y + half_via2)
+    crossing += [
+        canvas.box("Metal1", qb_via_x - via_pad_length / 2, store_y - half_via_pad,
+                   max(qb_via_x + via_pad_length / 2, width - store_bar_right + 0.01),
+                   store_y + half_via_pad),
+        canvas.via("Via1", qb_via_x, store_y),
+        canvas.via("Via1", gate_contact_x, cross_y),
+        canvas.box("Metal2", qb_via_x - half_via2, store_y - via1 / 2 - via_endcap_metal2,
+                   qb_via_x + half_via2, cross_y + half_via2),
+        canvas.box("Metal2", gate_contact_x - via1 / 2 - via_endcap_metal2, cross_y - half_via2,
+                   qb_via_x + half_via2, cross_y + half_via2),
+    ]
 
     # ------------------------------------------------------------------
     # Metal2 bitlines and ground bar
@@ -327,8 +331,11 @@ def draw_bitcell(kit, sizes, name="bitcell"):
     canvas.pin("Metal1", "VDD", axis - 0.08, supply_y - 0.08, axis + 0.08, supply_y + 0.08)
     canvas.pin("Metal2", "VSS", axis - 0.1, tie_y - 0.1, axis + 0.1, tie_y + 0.1)
 
-    window = (0.0, snap(min(store_y - half_via_pad, store_y - via1 / 2 - via_endcap_metal2)),
-              width, snap(cross_top))
+    # Crossing window, the cross-couple box made symmetric about the axis
+    crossing_left = min(min(shape.left for shape in crossing),
+                        width - max(shape.right for shape in crossing))
+    window = (snap(crossing_left), snap(min(shape.bottom for shape in crossing)),
+              snap(width - crossing_left), snap(max(shape.top for shape in crossing)))
     geometry = BitcellGeometry(width=width, height=height, bitline_layer="Metal2",
                                bitline_width=metal2_width, bitline_x=bitline_left,
                                crossing_window=window)

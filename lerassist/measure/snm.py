@@ -52,7 +52,10 @@ def _number(token):
 
 
 def read_curve(path):
-    """A two-column curve written by ngspice's wrdata, with or without its line of vector names."""
+    """A two-column curve written by ngspice's wrdata, with or without its line of vector names.
+
+    Lines that start with '#' ahead of the first pair are notes, such as the line naming the curve's generator.
+    """
     path = Path(path)
     if not path.is_file():
         raise SnmError(f"{path}: no such curve file")
@@ -64,7 +67,7 @@ def read_curve(path):
     forced, response, seen = [], [], False
     for number, line in enumerate(lines, 1):
         tokens = line.split()
-        if not tokens:
+        if not tokens or (not forced and tokens[0].startswith("#")):
             continue
         values = [_number(token) for token in tokens]
         if not seen and all(value is None for value in values):
@@ -176,6 +179,17 @@ def _supply(text, what):
     return value
 
 
+# A folder that is given but empty is garbled, not absent, so it fails
+# rather than falling back to the current folder.
+def _folder(given):
+    if given is None and "SIGNOFF_DIR" not in os.environ:
+        return "."
+    text, what = (given, "the folder argument") if given is not None else (os.environ["SIGNOFF_DIR"], "SIGNOFF_DIR")
+    if not text.strip():
+        raise SnmError(f"{what} is empty, so it names no run folder")
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lerassist.measure.snm",
                                      description="Prints snm_mv of the read butterfly in FOLDER.")
@@ -184,10 +198,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        folder = arguments.folder or os.environ.get("SIGNOFF_DIR") or "."
+        folder = _folder(arguments.folder)
         if arguments.vdd is not None:
             vdd = _supply(arguments.vdd, "--vdd")
-        elif os.environ.get("SIGNOFF_VDD"):
+        elif "SIGNOFF_VDD" in os.environ:
             vdd = _supply(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
         else:
             vdd = None

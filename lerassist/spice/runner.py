@@ -101,8 +101,21 @@ KIT_LIBRARY = re.compile(r"(^|/)corner(MOSlv|MOShv|RES|CAP|HBT|DIO)\.lib$", re.I
 INCLUDE     = re.compile(r"""^\s*\.(inc\w*|lib)\s+['"]?([^'"\s]+)['"]?(.*)$""", re.I)
 SUBCKT      = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS        = re.compile(r"^\s*\.ends\b", re.I)
-OWN_VDD     = re.compile(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", re.I)
+PARAM       = re.compile(r"^\s*\.param\b", re.I)
+CONTINUED   = re.compile(r"^\s*\+")
 END         = re.compile(r"^\s*\.end\s*$", re.I)
+VDD_VALUE   = re.compile(r"""(?<![\w.])vdd\s*=(?!=)\s*(\{[^}]*\}|'[^']*'|"[^"]*"|[^\s,]+)\s*,?""", re.I)
+ALTER_VDD   = re.compile(r"^\s*alterparam\b.*(?<![\w.])vdd\s*=(?!=)", re.I)
+TAIL_NOTE   = re.compile(r"\s+(\$|;|//).*$")
+
+# The supply that the run used is read back from ngspice through a constant
+# vector, because a deck or a file that it includes may still set vdd.
+SUPPLY_PARAMETER = "lerassist_supply"
+SUPPLY_READBACK  = (f".csparam {SUPPLY_PARAMETER}={{vdd}}\n"
+                    f".control\necho \"supply of the run: $&const.{SUPPLY_PARAMETER} V\"\n.endc\n")
+SUPPLY_LINE      = re.compile(r"^supply of the run: (\S*) V\s*$", re.M)
+# ngspice echoes a constant vector to six significant digits.
+SUPPLY_TOLERANCE = 1e-5
 
 
 def cell_names(text):
@@ -123,10 +136,27 @@ def header(run):
     return "\n".join(lines) + "\n"
 
 
+def without_supply(statement):
+    """A .param statement less its vdd assignments, or None when nothing else is left."""
+    kept = VDD_VALUE.sub(" ", TAIL_NOTE.sub("", statement)).rstrip().rstrip(",")
+    return kept if "=" in kept else None
+
+
+def logical_lines(lines):
+    """Lines with the continuations of a .param statement joined onto it."""
+    joined = []
+    for line in lines:
+        if CONTINUED.match(line) and joined and PARAM.match(joined[-1]):
+            joined[-1] += " " + CONTINUED.sub("", line, count=1)
+        else:
+            joined.append(line)
+    return joined
+
+
 def bench_body(deck, given):
-    """The bench deck less its title, .end, supply default and its own copies of models and given cells."""
+    """The bench deck less its title, .end, supply defaults and its own copies of models and given cells."""
     deck  = Path(deck)
-    lines = deck.read_text(errors="replace").splitlines()[1:]
+    lines = logical_lines(deck.read_text(errors="replace").splitlines()[1:])
     kept, skipping = [], None
 
     for line in lines:
@@ -138,8 +168,14 @@ def bench_body(deck, given):
         if subckt and subckt[1].lower() in given:
             skipping = subckt[1]
             continue
-        if OWN_VDD.match(line) or END.match(line):
+        if END.match(line):
             continue
+        if ALTER_VDD.match(line):
+            raise SpiceError(f"{deck}: '{line.strip()}' changes the supply, which the runner sets")
+        if PARAM.match(line) and VDD_VALUE.search(TAIL_NOTE.sub("", line)):
+            line = without_supply(line)
+            if line is None:
+                continue
 
         include = INCLUDE.match(line)
         if include:
@@ -162,7 +198,7 @@ def compose(run):
     given = cell_names(run.cells)
     body  = bench_body(run.deck, given).replace("{vdd}", f"{run.vdd:.10g}")
     cells = run.cells if run.cells.endswith("\n") or not run.cells else run.cells + "\n"
-    return header(run) + cells + body + ".end\n"
+    return header(run) + cells + body + SUPPLY_READBACK + ".end\n"
 
 
 # ----------------------------------------------------------------------
@@ -224,6 +260,20 @@ def analysis_temperatures(text):
     return {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
 
 
+def run_supply(text):
+    """The supply that ngspice reports for the run, in volts."""
+    values = SUPPLY_LINE.findall(text)
+    if not values:
+        raise FigureError("the run did not report its supply")
+    try:
+        supplies = {float(value) for value in values}
+    except ValueError:
+        raise FigureError(f"the run reported its supply as {values[-1]!r}") from None
+    if len(supplies) != 1:
+        raise FigureError(f"the run reported the supplies {sorted(supplies)} V")
+    return supplies.pop()
+
+
 # ----------------------------------------------------------------------
 # One run
 # ----------------------------------------------------------------------
@@ -250,6 +300,8 @@ def run_environment(run, folder):
 
 
 def _ngspice(folder, environment, minutes):
+    if shutil.which("ngspice", path=environment.get("PATH")) is None:
+        raise SpiceError(f"{folder}: ngspice is not on PATH")
     command = ["ngspice", "-b", DECK_NAME]
     # Without line buffering a message on stderr can land inside a printed number.
     if shutil.which("stdbuf"):
@@ -302,7 +354,11 @@ def run_one(run, root):
     if not source.is_file():
         raise SpiceError(f"{folder}: the kit's start-up file {source} is missing")
     shutil.copyfile(source, folder / ".spiceinit")
-    (folder / DECK_NAME).write_text(compose(run))
+    try:
+        deck = compose(run)
+    except SpiceError as error:
+        raise SpiceError(f"{folder}: {error}") from None
+    (folder / DECK_NAME).write_text(deck)
 
     environment = run_environment(run, folder)
     started     = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -319,6 +375,12 @@ def run_one(run, root):
         raise SpiceError(f"{folder}: the deck ran no analysis")
     if any(abs(used - run.temp) > 0.01 for used in temperatures):
         raise SpiceError(f"{folder}: the deck ran at {sorted(temperatures)} C, not {run.temp:g} C")
+    try:
+        supply = run_supply(text)
+    except FigureError as error:
+        raise SpiceError(f"{folder}: {error}") from None
+    if abs(supply - run.vdd) > SUPPLY_TOLERANCE * run.vdd:
+        raise SpiceError(f"{folder}: the deck ran at {supply:g} V, not {run.vdd:g} V")
 
     # post-processing
     if run.post is not None:

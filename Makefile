@@ -4,7 +4,7 @@
 
 VENV      := .venv
 PYTHON    := $(VENV)/bin/python
-LERASSIST := $(VENV)/bin/lerassist
+LERASSIST := $(PYTHON) -m lerassist.cli
 BUILD     := build/column16
 
 export PDK := ihp-sg13g2
@@ -39,8 +39,13 @@ build: setup
 test: setup
 	$(PYTHON) -m pytest -q
 
+CELLS := bitcell precharge write_driver boost_cap
+
 checks: build
 	$(PYTHON) -m lerassist.checks.features mirror $(BUILD)/bitcell.gds --geometry $(BUILD)/bitcell.json
+	$(PYTHON) -m lerassist.checks.features mirror $(BUILD)/precharge.gds --cell precharge \
+		--ports BL,BLB,PRE_N,VDD,VSS
+	$(PYTHON) -m lerassist.checks.rules wide-space $(foreach cell,$(CELLS),$(BUILD)/$(cell).gds)
 
 # ----------------------------------------------------------------------
 # Sign-off

@@ -45,12 +45,12 @@ The twelve findings of the first review are listed in the following table.
      - medium
      - A 1.14 um square MIM plate has 1.2996 um2 and breaks Mim.f.
      - The least legal side is the least 5 nm grid value meeting Mim.a and Mim.f from the kit's rule table, 1.145 um.
-     - Unit tests of the kit reader at 1.14 um (refused) and 1.145 um (accepted). The boost capacitor is not built yet.
+     - Unit tests of the kit reader and of the sizer's MIM helper at 1.14 um (refused) and 1.145 um (accepted). signoff drc on boost_cap in every CI run. A 1.14 um side drawn from a scratch record fails drc on MIM.f.
    * - 6
      - high
      - A halved boost capacitor asks for less than the MIM minimum, so a sizer that refuses stops the fault's build and one that clamps moves row nbl_depth by only 9 mV.
      - The MIM side in the record is the one field that sets the capacitor, and the generator draws what the record says. The halved plate fails row nbl_depth and DRC.
-     - The fault boost_cap_halved with fails = spec:nbl_depth. Not built yet.
+     - The fault boost_cap_halved with fails = spec:nbl_depth, not built yet. The generator already draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f and extracts as a 0.96 um cap_cmim.
    * - 7
      - high
      - Dropping CBL from the relation makes the sizer ask for a capacitor below the MIM minimum, which stops the build and is no catch. The fault only makes the capacitor smaller, so it can never break row nbl_floor.
@@ -75,7 +75,7 @@ The twelve findings of the first review are listed in the following table.
      - medium
      - Two MIM halves side by side need at least 5.25 um, or 11.05 um with dummies, because of Mim.c and the TopMetal1 width and space.
      - The halves are stacked along the column with dummies at both ends, and neighbouring columns' capacitors are staggered below a 3.28 um pitch.
-     - signoff drc on boost_cap, column16 and array16x16 and the matching-features check. Not built yet.
+     - signoff drc on boost_cap in every CI run. column16, array16x16 and the matching-features check are not built yet.
    * - 12
      - medium
      - A vmin bench stepping down from 1.2 V by 10 mV could never go below 0.80 V and printed its floor as Vmin.

@@ -8,23 +8,38 @@ from pathlib import Path
 
 from lerassist.kit import load_kit
 from lerassist.layout.bitcell import draw_bitcell
-from lerassist.netlist import BITCELL_PORTS, write_bitcell
+from lerassist.layout.boost_cap import draw_boost_cap
+from lerassist.layout.frame import column_frame
+from lerassist.layout.precharge import draw_precharge
+from lerassist.layout.write_driver import draw_write_driver
+from lerassist.netlist import (BITCELL_PORTS, BOOST_CAP_PORTS, PRECHARGE_PORTS, WRITE_DRIVER_PORTS,
+                               write_schematic)
 from lerassist.record import read_record
 from lerassist.views.lef import lef_text
 
-BITCELL_USES = {"VDD": "POWER", "VSS": "GROUND"}
-BITCELL_DIRECTIONS = {"WL": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
+CELLS = ("bitcell", "precharge", "write_driver", "boost_cap")
+
+PORTS = {
+    "bitcell":      BITCELL_PORTS,
+    "precharge":    PRECHARGE_PORTS,
+    "write_driver": WRITE_DRIVER_PORTS,
+    "boost_cap":    BOOST_CAP_PORTS,
+}
+
+INPUTS = {"WL", "PRE_N", "DIN", "WE", "CSEL"}
+USES   = {"VDD": "POWER", "VSS": "GROUND"}
 
 
-def build_bitcell(kit, record, folder):
-    canvas, geometry = draw_bitcell(kit, record.bitcell)
-    canvas.write(folder / "bitcell.gds")
-    (folder / "bitcell.json").write_text(json.dumps(asdict(geometry), indent=2) + "\n")
-    write_bitcell(record.bitcell, folder / "bitcell.spice")
-    (folder / "bitcell.lef").write_text(
-        lef_text(kit, canvas.layout, canvas.cell, BITCELL_PORTS,
-                 directions=BITCELL_DIRECTIONS, uses=BITCELL_USES))
-    return geometry
+def directions(ports):
+    return {port: "INPUT" if port in INPUTS else "INOUT" for port in ports}
+
+
+def write_cell(kit, record, cell, canvas, geometry, folder):
+    canvas.write(folder / f"{cell}.gds")
+    (folder / f"{cell}.json").write_text(json.dumps(asdict(geometry), indent=2) + "\n")
+    write_schematic(record, cell, folder / f"{cell}.spice")
+    (folder / f"{cell}.lef").write_text(
+        lef_text(kit, canvas.layout, canvas.cell, PORTS[cell], directions=directions(PORTS[cell]), uses=USES))
 
 
 def build_column16(out, record_path=None):
@@ -32,5 +47,20 @@ def build_column16(out, record_path=None):
     record = read_record(record_path) if record_path else read_record()
     folder = Path(out) / "column16"
     folder.mkdir(parents=True, exist_ok=True)
-    geometry = build_bitcell(kit, record, folder)
-    return {"bitcell": geometry}
+
+    # Bitcell first, since its pitch and bitline tracks frame the periphery.
+    canvas, bitcell = draw_bitcell(kit, record.bitcell)
+    write_cell(kit, record, "bitcell", canvas, bitcell, folder)
+    frame = column_frame(bitcell)
+
+    geometries = {"bitcell": bitcell}
+    drawn = {
+        "precharge":    lambda: draw_precharge(kit, record.precharge, frame),
+        "write_driver": lambda: draw_write_driver(kit, record.write_driver, frame),
+        "boost_cap":    lambda: draw_boost_cap(kit, record.boost_cap, frame),
+    }
+    for cell, draw in drawn.items():
+        canvas, geometry = draw()
+        write_cell(kit, record, cell, canvas, geometry, folder)
+        geometries[cell] = geometry
+    return geometries

@@ -31,5 +31,11 @@ def build(block, out, record_path):
         click.echo(f"lerassist build: {error}", err=True)
         sys.exit(1)
     for cell, geometry in geometries.items():
-        click.echo(f"{cell:10s} {geometry.width:.3f} x {geometry.height:.3f} um "
+        click.echo(f"{cell:13s} {geometry.width:.3f} x {geometry.height:.3f} um "
                    f"({geometry.width * geometry.height:.3f} um2)")
+
+
+# Fault builds run the package from their copy with python -m, because the
+# console script of the editable install would import the original tree.
+if __name__ == "__main__":
+    main()

@@ -14,6 +14,15 @@ MIN_LENGTH_UM = 0.13
 
 DEFAULT_RECORD = Path("designs/column16.toml")
 
+FIELDS = {
+    "bitcell":      {"pulldown_w_um", "pulldown_l_um", "access_w_um", "access_l_um", "pullup_w_um",
+                     "pullup_l_um"},
+    "precharge":    {"precharge_w_um", "equalise_w_um", "length_um"},
+    "write_driver": {"logic_nmos_w_um", "logic_pmos_w_um", "pulldown_w_um", "switch_w_um", "driver_nmos_w_um",
+                     "driver_pmos_w_um", "delay_l_um", "delay_stages", "length_um"},
+    "boost_cap":    {"mim_side_um"},
+}
+
 
 class RecordError(Exception):
     pass
@@ -30,9 +39,37 @@ class BitcellSizes:
 
 
 @dataclass(frozen=True)
+class PrechargeSizes:
+    precharge_w: Quantity
+    equalise_w:  Quantity
+    length:      Quantity
+
+
+@dataclass(frozen=True)
+class WriteDriverSizes:
+    logic_nmos_w:  Quantity
+    logic_pmos_w:  Quantity
+    pulldown_w:    Quantity
+    switch_w:      Quantity
+    driver_nmos_w: Quantity
+    driver_pmos_w: Quantity
+    delay_l:       Quantity
+    delay_stages:  int
+    length:        Quantity
+
+
+@dataclass(frozen=True)
+class BoostCapSizes:
+    mim_side: Quantity
+
+
+@dataclass(frozen=True)
 class Record:
-    path: Path
-    bitcell: BitcellSizes
+    path:         Path
+    bitcell:      BitcellSizes
+    precharge:    PrechargeSizes
+    write_driver: WriteDriverSizes
+    boost_cap:    BoostCapSizes
 
 
 # ----------------------------------------------------------------------
@@ -55,6 +92,27 @@ def _dimension(path, table, section, key, least):
     return Quantity(value, um)
 
 
+def _stages(path, table, section, key):
+    if key not in table:
+        raise RecordError(f"{path}: [{section}] has no field {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise RecordError(f"{path}: [{section}] {key} = {value!r} is not a whole number")
+    # An odd count would invert boost_en.
+    if value < 2 or value % 2:
+        raise RecordError(f"{path}: [{section}] {key} = {value} must be an even count of at least 2")
+    return value
+
+
+def _table(path, data, section):
+    if section not in data:
+        raise RecordError(f"{path}: no [{section}] table")
+    table = data[section]
+    if not isinstance(table, dict):
+        raise RecordError(f"{path}: {section} is not a table")
+    return table
+
+
 # ----------------------------------------------------------------------
 # Reader
 # ----------------------------------------------------------------------
@@ -70,15 +128,49 @@ def read_record(path=DEFAULT_RECORD):
     except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{path}: {error}") from error
 
-    if "bitcell" not in data:
-        raise RecordError(f"{path}: no [bitcell] table")
-    cell = data["bitcell"]
-    sizes = BitcellSizes(
-        pulldown_w=_dimension(path, cell, "bitcell", "pulldown_w_um", MIN_WIDTH_UM),
-        pulldown_l=_dimension(path, cell, "bitcell", "pulldown_l_um", MIN_LENGTH_UM),
-        access_w=_dimension(path, cell, "bitcell", "access_w_um", MIN_WIDTH_UM),
-        access_l=_dimension(path, cell, "bitcell", "access_l_um", MIN_LENGTH_UM),
-        pullup_w=_dimension(path, cell, "bitcell", "pullup_w_um", MIN_WIDTH_UM),
-        pullup_l=_dimension(path, cell, "bitcell", "pullup_l_um", MIN_LENGTH_UM),
+    def width(section, key):
+        return _dimension(path, _table(path, data, section), section, key, MIN_WIDTH_UM)
+
+    def length(section, key):
+        return _dimension(path, _table(path, data, section), section, key, MIN_LENGTH_UM)
+
+    bitcell = BitcellSizes(
+        pulldown_w = width("bitcell", "pulldown_w_um"),
+        pulldown_l = length("bitcell", "pulldown_l_um"),
+        access_w   = width("bitcell", "access_w_um"),
+        access_l   = length("bitcell", "access_l_um"),
+        pullup_w   = width("bitcell", "pullup_w_um"),
+        pullup_l   = length("bitcell", "pullup_l_um"),
     )
-    return Record(path=path, bitcell=sizes)
+    precharge = PrechargeSizes(
+        precharge_w = width("precharge", "precharge_w_um"),
+        equalise_w  = width("precharge", "equalise_w_um"),
+        length      = length("precharge", "length_um"),
+    )
+    write_driver = WriteDriverSizes(
+        logic_nmos_w  = width("write_driver", "logic_nmos_w_um"),
+        logic_pmos_w  = width("write_driver", "logic_pmos_w_um"),
+        pulldown_w    = width("write_driver", "pulldown_w_um"),
+        switch_w      = width("write_driver", "switch_w_um"),
+        driver_nmos_w = width("write_driver", "driver_nmos_w_um"),
+        driver_pmos_w = width("write_driver", "driver_pmos_w_um"),
+        delay_l       = length("write_driver", "delay_l_um"),
+        delay_stages  = _stages(path, _table(path, data, "write_driver"), "write_driver", "delay_stages"),
+        length        = length("write_driver", "length_um"),
+    )
+
+    # The side is drawn as recorded, also below the kit's least square, so that
+    # DRC and the rows judge it; the sizer is what refuses a side too small.
+    boost_cap = BoostCapSizes(
+        mim_side = _dimension(path, _table(path, data, "boost_cap"), "boost_cap", "mim_side_um", 0.0),
+    )
+
+    # unknown tables and fields
+    for section, table in data.items():
+        if section not in FIELDS:
+            raise RecordError(f"{path}: unknown table [{section}]")
+        unknown = sorted(set(table) - FIELDS[section])
+        if unknown:
+            raise RecordError(f"{path}: [{section}] has an unknown field {', '.join(unknown)}")
+    return Record(path=path, bitcell=bitcell, precharge=precharge, write_driver=write_driver,
+                  boost_cap=boost_cap)

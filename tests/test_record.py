@@ -16,6 +16,25 @@ access_w_um   = 0.20
 access_l_um   = 0.13
 pullup_w_um   = 0.15
 pullup_l_um   = 0.13
+
+[precharge]
+precharge_w_um = 0.60
+equalise_w_um  = 0.40
+length_um      = 0.13
+
+[write_driver]
+logic_nmos_w_um  = 0.30
+logic_pmos_w_um  = 0.45
+pulldown_w_um    = 1.00
+switch_w_um      = 1.00
+driver_nmos_w_um = 1.00
+driver_pmos_w_um = 1.50
+delay_l_um       = 0.50
+delay_stages     = 6
+length_um        = 0.13
+
+[boost_cap]
+mim_side_um = 1.36
 """
 
 
@@ -37,9 +56,23 @@ def test_committed_record_reads():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("pullup_w_um   = 0.15\n", "",                     "no field pullup_w_um"),
-    ("access_w_um   = 0.20",    "access_w_um   = -0.20", "must be positive"),
-    ("pulldown_w_um = 0.30",    "pulldown_w_um = 0.302", "off the 5 nm grid"),
+    ("pullup_w_um   = 0.15\n",    "",                          "no field pullup_w_um"),
+    ("access_w_um   = 0.20",       "access_w_um   = -0.20",     "must be positive"),
+    ("pulldown_w_um = 0.30",       "pulldown_w_um = 0.302",     r"\[bitcell\] pulldown_w_um = 0.302 um is off the 5 nm grid"),
+    ("equalise_w_um  = 0.40\n",   "",                          r"\[precharge\] has no field equalise_w_um"),
+    ("precharge_w_um = 0.60",      "precharge_w_um = -0.60",    r"\[precharge\] precharge_w_um = -0.6 must be positive"),
+    ("precharge_w_um = 0.60",      "precharge_w_um = 0.603",    r"\[precharge\] precharge_w_um = 0.603 um is off"),
+    ("switch_w_um      = 1.00\n", "",                          r"\[write_driver\] has no field switch_w_um"),
+    ("switch_w_um      = 1.00",    "switch_w_um      = -1.00",  r"\[write_driver\] switch_w_um = -1.0 must be positive"),
+    ("driver_pmos_w_um = 1.50",    "driver_pmos_w_um = 1.502",  r"\[write_driver\] driver_pmos_w_um = 1.502 um is off"),
+    ("delay_stages     = 6",       "delay_stages     = 5",      "must be an even count"),
+    ("delay_stages     = 6",       "delay_stages     = 0",      "must be an even count"),
+    ("delay_stages     = 6",       "delay_stages     = 6.0",    "not a whole number"),
+    ("delay_stages     = 6",       "delay_stages     = true",   "not a whole number"),
+    ("mim_side_um = 1.36\n",      "",                          r"\[boost_cap\] has no field mim_side_um"),
+    ("mim_side_um = 1.36",         "mim_side_um = -1.36",       r"\[boost_cap\] mim_side_um = -1.36 must be positive"),
+    ("mim_side_um = 1.36",         "mim_side_um = 1.362",       r"\[boost_cap\] mim_side_um = 1.362 um is off"),
+    ("length_um      = 0.13",      "length_um      = 0.13\nlenght_um = 0.13", r"\[precharge\] has an unknown field lenght_um"),
 ])
 def test_bad_field_fails(tmp_path, old, new, message):
     path = write(tmp_path, GOOD.replace(old, new))
@@ -53,6 +86,23 @@ def test_width_just_below_least_fails_and_least_passes(tmp_path):
         read_record(below)
     least = write(tmp_path, GOOD.replace("pullup_w_um   = 0.15", "pullup_w_um   = 0.150"))
     assert read_record(least).bitcell.pullup_w.m_as(um) == pytest.approx(0.15)
+
+
+def test_missing_table_fails(tmp_path):
+    text = GOOD.split("[boost_cap]")[0]
+    with pytest.raises(RecordError, match=r"no \[boost_cap\] table"):
+        read_record(write(tmp_path, text))
+
+
+def test_unknown_table_fails(tmp_path):
+    with pytest.raises(RecordError, match=r"unknown table \[sense_amp\]"):
+        read_record(write(tmp_path, GOOD + "\n[sense_amp]\nwidth_um = 0.5\n"))
+
+
+def test_mim_side_below_the_kit_minimum_is_read_as_recorded(tmp_path):
+    # The record is drawn as it stands, so a small side is for DRC and the sizer to judge.
+    path = write(tmp_path, GOOD.replace("mim_side_um = 1.36", "mim_side_um = 0.96"))
+    assert read_record(path).boost_cap.mim_side.m_as(um) == pytest.approx(0.96)
 
 
 def test_garbled_and_missing_files_fail(tmp_path):

@@ -1,0 +1,1598 @@
+# ======================================================================
+# write_driver.py   write driver with its boost_en logic
+# ======================================================================
+
+import heapq
+import math
+from dataclasses import dataclass, field
+
+from lerassist.layout.primitives import Canvas, snap
+from lerassist.netlist import delay_nets
+from lerassist.units import to_float, um
+
+EPSILON = 1e-6
+
+METAL2 = 2
+METAL3 = 3
+WIRE_LAYERS = {METAL2: "Metal2", METAL3: "Metal3"}
+
+# Left nets and their right images
+MIRRORED_NETS = {
+    "BL": "BLB", "NBLT": "NBLC", "BOOSTT": "BOOSTC", "SELT": "SELC", "SELT_N": "SELC_N",
+    "SWT": "SWC", "KT": "KC", "DIN_N": "DIN",
+}
+SELF_MIRRORED_NETS = ("EN", "BOOST_EN")
+
+# Least supply rail width
+RAIL_WIDTH = 0.30
+
+# Output track (index into the left half's Metal2 tracks) and direction of the
+# driver, KT inverter, SWT NAND, SELT inverter and SELT NAND, bottom up. The
+# first that places and routes is kept.
+SIDE_LAYOUTS = (
+    ((1, 1), (1, 1), (1, -1), (0, -1), (1, -1)),
+    ((1, -1), (1, -1), (1, 1), (2, 1), (1, 1)),
+    ((0, -1), (1, -1), (1, 1), (2, 1), (1, 1)),
+    ((2, 1), (0, -1), (1, -1), (1, -1), (1, -1)),
+    ((1, 1), (2, 1), (1, -1), (0, -1), (1, -1)),
+)
+
+# Routing channel above the side bands
+CHANNEL_ROWS   = 6
+
+# Channel row and track of each input stub
+INPUT_CHANNELS = {"WE": (2, 0), "DIN": (3, 1), "CSEL": (4, 2)}
+
+# Router costs per um and per Via2
+WIRE_COST = {(METAL2, "vertical"): 1.0, (METAL2, "horizontal"): 2.5,
+             (METAL3, "vertical"): 1.3, (METAL3, "horizontal"): 1.0}
+VIA_COST  = 0.4
+PASSES    = 80
+
+
+class RoutingError(ValueError):
+    pass
+
+
+class PlacementError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class WriteDriverGeometry:
+    """What the tiler and the checks need to know of a drawn write driver, in um."""
+    width:              float
+    height:             float
+    bitline_layer:      str
+    bitline_boxes:      dict
+    boost_track_layer:  str
+    boost_track_width:  float
+    boost_tracks:       dict
+    input_layer:        str
+    input_pins:         dict
+    rail_width:         float
+    vdd_rails:          tuple
+    vss_rails:          tuple
+    strap_layer:        str
+    strap_width:        float
+    vdd_straps:         tuple
+    vss_straps:         tuple
+    side_window:        tuple
+    delay_stages:       int
+
+
+# ----------------------------------------------------------------------
+# Rule values
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Rules:
+    contact:                float
+    contact_space:          float
+    contact_in_active:      float
+    contact_in_poly:        float
+    contact_to_gate:        float
+    poly_width:             float
+    poly_space:             float
+    endcap:                 float
+    poly_to_active:         float
+    active_width:           float
+    active_space:           float
+    well_around_p:          float
+    well_to_n:              float
+    well_around_tie:        float
+    well_space:             float
+    psd_around_gate:        float
+    psd_to_gate:            float
+    psd_around_p:           float
+    psd_to_ntie:            float
+    psd_around_ptie:        float
+    psd_space:              float
+    metal1_width:           float
+    metal1_space:           float
+    metal1_endcap:          float
+    metal1_area:            float
+    via1:                   float
+    via1_space:             float
+    via1_in_metal1:         float
+    via1_endcap:            float
+    metal_width:            float
+    metal_space:            float
+    metal_area:             float
+    via:                    float
+    via_space:              float
+    via_in_metal:           float
+    via_endcap:             float
+    grid:                   float
+
+    @classmethod
+    def read(cls, canvas):
+        rule = canvas.rule
+        kit = canvas.kit
+        return cls(
+            contact                = rule("Cnt.a"),
+            contact_space          = rule("Cnt.b"),
+            contact_in_active      = rule("Cnt.c"),
+            contact_in_poly        = rule("Cnt.d"),
+            contact_to_gate        = rule("Cnt.f"),
+            poly_width             = rule("Gat.a"),
+            poly_space             = rule("Gat.b"),
+            endcap                 = rule("Gat.c"),
+            poly_to_active         = rule("Gat.d"),
+            active_width           = rule("Act.a"),
+            active_space           = rule("Act.b"),
+            well_around_p          = rule("NW.c"),
+            well_to_n              = rule("NW.d"),
+            well_around_tie        = rule("NW.e"),
+            well_space             = rule("NW.b"),
+            psd_around_gate        = rule("pSD.i"),
+            psd_to_gate            = rule("pSD.j"),
+            psd_around_p           = rule("pSD.c"),
+            psd_to_ntie            = rule("pSD.d1"),
+            psd_around_ptie        = rule("pSD.c1"),
+            psd_space              = rule("pSD.b"),
+            metal1_width           = rule("M1.a"),
+            metal1_space           = rule("M1.b"),
+            metal1_endcap          = rule("M1.c1"),
+            metal1_area            = to_float(kit.rule("M1.d"), um ** 2),
+            via1                   = rule("V1.a"),
+            via1_space             = rule("V1.b"),
+            via1_in_metal1         = rule("V1.c"),
+            via1_endcap            = rule("V1.c1"),
+            metal_width            = rule("Mn.a"),
+            metal_space            = rule("Mn.b"),
+            metal_area             = to_float(kit.rule("Mn.d"), um ** 2),
+            via                    = rule("Vn.a"),
+            via_space              = rule("Vn.b"),
+            via_in_metal           = rule("Mn.c"),
+            # The deck's table of defaults has no Mn.c1; Vn.c1 holds the same
+            # 0.05 um in the layout rules document.
+            via_endcap             = rule("Vn.c1"),
+            grid                   = rule("grid"),
+        )
+
+    def up(self, value, steps=1):
+        """value rounded up to whole multiples of steps grid steps."""
+        unit = steps * self.grid
+        return round(math.ceil(value / unit - EPSILON) * unit, 6)
+
+    def on_grid(self, value):
+        return abs(value / self.grid - round(value / self.grid)) < EPSILON
+
+    @property
+    def contact_region(self):
+        return self.contact + 2 * self.contact_in_active
+
+    @property
+    def tie_half(self):
+        return self.contact_region / 2
+
+    @property
+    def contact_pitch(self):
+        return self.contact + self.contact_space
+
+    @property
+    def bar_inset(self):
+        """How far a contact bar's Metal1 ends inside its Activ edge."""
+        return self.contact_in_active - self.metal1_endcap
+
+    def gate_clearance(self, gate_width, terminal_height):
+        """Contact edge to gate edge; a terminal taller than its gate steps one Gat.d away first."""
+        if terminal_height > gate_width + EPSILON:
+            return max(self.contact_to_gate, self.poly_to_active + self.contact_in_active)
+        return self.contact_to_gate
+
+    @property
+    def pad(self):
+        """Metal2 or Metal3 landing of a via, as (across, along) the track."""
+        via = max(self.via1, self.via)
+        return via + 2 * self.via_in_metal, via + 2 * self.via_endcap
+
+    @property
+    def via1_pad(self):
+        """Metal1 landing of a Via1 on a contact bar, as (across, along)."""
+        return self.via1 + 2 * self.via1_in_metal1, self.via1 + 2 * self.via1_endcap
+
+    @property
+    def gate_pad(self):
+        """Metal1 pad over a gate contact that also lands a Via1, as (x, y)."""
+        across = self.via1 + 2 * self.via1_endcap
+        along = max(self.via1 + 2 * self.via1_in_metal1, self.contact + 2 * self.metal1_endcap,
+                    self.metal1_area / across)
+        # Whole even grid steps keep a pad centred on a grid point on the grid.
+        return across, self.up(along, 2)
+
+    @property
+    def poly_pad(self):
+        return self.contact + 2 * self.contact_in_poly
+
+    @property
+    def landing(self):
+        """Length of a lone via landing that meets the least metal area."""
+        return self.up(self.metal_area / self.pad[0])
+
+    @property
+    def track_pitch(self):
+        # Magic's reader fuses via cuts that are exactly one via space apart
+        # into one contact, so vias on neighbouring tracks keep a grid step more.
+        return max(self.pad[0] + self.metal_space,
+                   self.via1 + self.via1_space + self.grid, self.via + self.via_space + self.grid)
+
+    @property
+    def row_pitch(self):
+        return self.pad[1] + self.metal_space
+
+
+# ----------------------------------------------------------------------
+# Shape sheets
+# ----------------------------------------------------------------------
+
+class Sheet:
+    """Shapes of one part of the cell in um, kept apart so that a half can be mirrored."""
+
+    def __init__(self):
+        self.shapes = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        if right - left < EPSILON or top - bottom < EPSILON:
+            raise ValueError(f"empty {layer} box at {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+        self.shapes.append((layer, left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def draw(self, canvas, mirror_width=None):
+        for layer, x1, y1, x2, y2 in self.shapes:
+            canvas.box(layer, x1, y1, x2, y2)
+            if mirror_width is not None:
+                canvas.box(layer, mirror_width - x2, y1, mirror_width - x1, y2)
+
+
+class Placed:
+    """A sheet drawn in a band's own coordinates and placed by a y transform."""
+
+    def __init__(self, sheet, place):
+        self.sheet = sheet
+        self.place = place
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.sheet.box(layer, x1, self.place(y1), x2, self.place(y2))
+
+    def square(self, layer, x, y, size):
+        self.sheet.square(layer, x, self.place(y), size)
+
+
+# ----------------------------------------------------------------------
+# Diffusion strips
+# ----------------------------------------------------------------------
+
+@dataclass
+class Term:
+    net:       str
+    contacted: bool = True
+    height:    float = 0.0
+    x:         float = 0.0
+    contacts:  tuple = ()
+
+
+@dataclass
+class Gate:
+    net:    str
+    length: float
+    width:  float
+    x:      float = 0.0
+
+
+def terminal_heights(rules, items):
+    """A terminal is as tall as its widest neighbour, and a contacted one at least a contact region."""
+    for index, item in enumerate(items):
+        if isinstance(item, Gate):
+            continue
+        neighbours = [items[j].width for j in (index - 1, index + 1)
+                      if 0 <= j < len(items) and isinstance(items[j], Gate)]
+        least = rules.contact_region if item.contacted else 0.0
+        item.height = max([least] + neighbours)
+
+
+def clearance(rules, strips, term_index, gate_index):
+    """Distance from a terminal's centre to the near edge of a gate beside it, over all strips."""
+    distance = 0.0
+    for items in strips:
+        term, gate = items[term_index], items[gate_index]
+        if term.contacted:
+            need = rules.contact / 2 + rules.gate_clearance(gate.width, term.height)
+        else:
+            need = rules.poly_space / 2
+        distance = max(distance, need)
+    return distance
+
+
+def lay_out(rules, strips, first_x, direction=1):
+    """Centres of the columns of strips that share their gates, from first_x in direction.
+
+    Terminal centres and gate edges stay on the grid, so a gate centre sits
+    on half the grid when its length is odd in grid steps.
+    """
+    x = snap(first_x)
+    for items in strips:
+        items[0].x = x
+    for index in range(1, len(strips[0])):
+        if isinstance(strips[0][index], Gate):
+            length = strips[0][index].length
+            near = snap(x + direction * clearance(rules, strips, index - 1, index))
+            centre = near + direction * length / 2
+            x = near + direction * length
+        else:
+            x = snap(x + direction * clearance(rules, strips, index, index - 1))
+            centre = x
+        for items in strips:
+            items[index].x = centre
+
+
+def draw_strip(sheet, rules, items, bottom, reach=None):
+    """Activ of one strip, bottom-aligned, stepped where a terminal is taller than its gate.
+
+    An end terminal runs on to reach when reach lies beyond it.
+    """
+    ordered = sorted(items, key=lambda item: item.x)
+    half_region = rules.contact_region / 2
+    for index, item in enumerate(ordered):
+        if isinstance(item, Gate):
+            sheet.box("Activ", item.x - item.length / 2, bottom, item.x + item.length / 2, bottom + item.width)
+            continue
+        left = ordered[index - 1] if index > 0 else None
+        right = ordered[index + 1] if index + 1 < len(ordered) else None
+        x1 = item.x - half_region if left is None else left.x + left.length / 2
+        x2 = item.x + half_region if right is None else right.x - right.length / 2
+        if reach is not None and left is None:
+            x1 = min(x1, reach)
+        if reach is not None and right is None:
+            x2 = max(x2, reach)
+        if left is not None and item.height > left.width + EPSILON:
+            sheet.box("Activ", x1, bottom, x1 + rules.poly_to_active, bottom + left.width)
+            x1 += rules.poly_to_active
+        if right is not None and item.height > right.width + EPSILON:
+            sheet.box("Activ", x2 - rules.poly_to_active, bottom, x2, bottom + right.width)
+            x2 -= rules.poly_to_active
+        sheet.box("Activ", x1, bottom, x2, bottom + item.height)
+
+
+def contact_column(sheet, rules, term, bottom):
+    """Contacts of a terminal, centred in its height, and the Metal1 bar over them."""
+    usable = term.height - 2 * rules.contact_in_active - rules.contact
+    count = int(math.floor(usable / rules.contact_pitch + EPSILON)) + 1
+    span = (count - 1) * rules.contact_pitch + rules.contact
+    first = snap(bottom + (term.height - span) / 2) + rules.contact / 2
+    centres = [first + k * rules.contact_pitch for k in range(count)]
+    for y in centres:
+        sheet.square("Cont", term.x, y, rules.contact)
+    term.contacts = (centres[0] - rules.contact / 2 - rules.metal1_endcap,
+                     centres[-1] + rules.contact / 2 + rules.metal1_endcap)
+    sheet.box("Metal1", term.x - rules.contact / 2, term.contacts[0],
+              term.x + rules.contact / 2, term.contacts[1])
+
+
+# ----------------------------------------------------------------------
+# Bands
+# ----------------------------------------------------------------------
+
+@dataclass
+class BandFrame:
+    """Heights of one band in its own coordinates: VSS rail at 0, VDD rail at height."""
+    n_bottom: float
+    n_top:    float
+    gap_row:  float
+    p_bottom: float
+    p_top:    float
+    psd_top:  float
+    height:   float
+    n_rows:   tuple
+    p_rows:   tuple
+
+
+def band_frame(rules, n_height, p_height, gate_tops):
+    """Rows of a band whose strips are n_height and p_height tall; gate_tops are the P channel tops."""
+    half = rules.tie_half
+    gate_pad_y = rules.gate_pad[1]
+
+    # N strip clear of the p-tap
+    n_bottom = max(half + rules.psd_around_ptie + rules.psd_to_gate,
+                   half + rules.active_space,
+                   half + rules.poly_to_active + rules.endcap,
+                   RAIL_WIDTH / 2 + rules.metal1_space + rules.bar_inset)
+    n_top = n_bottom + n_height
+
+    # Gate pad row between the strips
+    gap_row = n_top + rules.metal1_space - rules.bar_inset + gate_pad_y / 2
+    p_bottom = max(gap_row + gate_pad_y / 2 + rules.metal1_space - rules.bar_inset,
+                   n_top + rules.well_to_n + rules.well_around_p,
+                   n_top + rules.psd_to_gate + rules.psd_around_gate)
+    # P strip and the n-tap above it
+    p_top = p_bottom + p_height
+    psd_top = max([p_top + rules.psd_around_p] + [p_bottom + top + rules.psd_around_gate for top in gate_tops])
+    height = max(psd_top + rules.psd_to_ntie + half,
+                 p_top + rules.active_space + half,
+                 p_top + rules.endcap + rules.poly_to_active + half,
+                 p_top - rules.bar_inset + rules.metal1_space + RAIL_WIDTH / 2)
+    n_bottom, n_top, gap_row, p_bottom, p_top, psd_top, height = (
+        snap(value) for value in (n_bottom, n_top, gap_row, p_bottom, p_top, psd_top, height))
+
+    # Routing rows a pad pitch apart
+    pitch = rules.row_pitch
+    n_rows = []
+    row = gap_row - pitch
+    while row >= pitch - EPSILON:
+        n_rows.append(snap(row))
+        row -= pitch
+    p_rows = []
+    row = gap_row + pitch
+    while row <= height - pitch + EPSILON:
+        p_rows.append(snap(row))
+        row += pitch
+    return BandFrame(n_bottom, n_top, gap_row, p_bottom, p_top, psd_top, height,
+                     tuple(sorted(n_rows)), tuple(p_rows))
+
+
+@dataclass
+class BandPlan:
+    """One band of cells; a flipped band has its VDD rail below and VSS above."""
+    cells:   list
+    flipped: bool
+    base:    float = 0.0
+    frame:   BandFrame = None
+
+    def y(self, local):
+        return self.base + (self.frame.height - local if self.flipped else local)
+
+    @property
+    def top(self):
+        return snap(self.base + self.frame.height)
+
+    @property
+    def bottom_net(self):
+        return "VDD" if self.flipped else "VSS"
+
+    @property
+    def top_net(self):
+        return "VSS" if self.flipped else "VDD"
+
+    def rows(self):
+        frame = self.frame
+        return sorted(snap(self.y(row)) for row in frame.n_rows + (frame.gap_row,) + frame.p_rows)
+
+
+def stack_bands(rules, plans, base):
+    """Frames and bases of bands stacked from base; returns the top rail."""
+    for plan in plans:
+        n_height, p_height, tops = 0.0, 0.0, []
+        for cell in plan.cells:
+            cell_n, cell_p, cell_tops = cell.heights()
+            n_height, p_height = max(n_height, cell_n), max(p_height, cell_p)
+            tops += cell_tops
+        plan.frame = band_frame(rules, n_height, p_height, tops)
+        plan.base = base
+        base = plan.top
+    return base
+
+
+# ----------------------------------------------------------------------
+# Gate cells
+# ----------------------------------------------------------------------
+
+@dataclass
+class Cell:
+    """An inverter or a two-input NAND on one band, placed by its output column."""
+    kind:      str
+    anchor:    float
+    direction: int
+    nets:      dict
+    n_width:   float
+    p_width:   float
+    length:    float
+    n_items:   list = field(default_factory=list)
+    p_items:   list = field(default_factory=list)
+    reach:     float = None
+
+    def build(self, rules):
+        nets, length = self.nets, self.length
+        if self.kind == "inverter":
+            self.n_items = [Term(nets["y"]), Gate(nets["a"], length, self.n_width), Term("VSS")]
+            self.p_items = [Term(nets["y"]), Gate(nets["a"], length, self.p_width), Term("VDD")]
+            for items in (self.n_items, self.p_items):
+                terminal_heights(rules, items)
+            lay_out(rules, [self.n_items, self.p_items], self.anchor, -self.direction)
+            return
+
+        # The A input sits beside the output end of the N stack, as in the schematic.
+        stack = nets["y"] + "_X"
+        self.n_items = [Term(nets["y"]), Gate(nets["a"], length, self.n_width), Term(stack, contacted=False),
+                        Gate(nets["b"], length, self.n_width), Term("VSS")]
+        self.p_items = [Term("VDD"), Gate(nets["a"], length, self.p_width), Term(nets["y"]),
+                        Gate(nets["b"], length, self.p_width), Term("VDD")]
+        for items in (self.n_items, self.p_items):
+            terminal_heights(rules, items)
+        lay_out(rules, [items[2::-1] for items in (self.n_items, self.p_items)], self.anchor, -self.direction)
+        lay_out(rules, [items[2:] for items in (self.n_items, self.p_items)], self.anchor, self.direction)
+
+    @property
+    def gates(self):
+        return [item for item in self.n_items if isinstance(item, Gate)]
+
+    def extent(self, rules):
+        half = rules.contact_region / 2
+        xs = [item.x for item in self.n_items + self.p_items if isinstance(item, Term)]
+        return min(xs) - half, max(xs) + half
+
+    def supply_toward(self, x):
+        """Whether the end terminals nearest x are the supplies on both strips."""
+        for items, supply in ((self.n_items, "VSS"), (self.p_items, "VDD")):
+            terms = sorted((item for item in items if isinstance(item, Term)), key=lambda item: abs(item.x - x))
+            if terms[0].net != supply:
+                return False
+        return True
+
+    def heights(self):
+        n_height = max(item.height if isinstance(item, Term) else item.width for item in self.n_items)
+        p_height = max(item.height if isinstance(item, Term) else item.width for item in self.p_items)
+        return n_height, p_height, [item.width for item in self.p_items if isinstance(item, Gate)]
+
+    def input_columns(self, rules):
+        """Gate pad tracks: one track pitch from the output track, each on its input's side."""
+        pitch = rules.track_pitch
+        found = {"a": snap(self.anchor - self.direction * pitch)}
+        if self.kind == "nand2":
+            found["b"] = snap(self.anchor + self.direction * pitch)
+        return found
+
+    def draw(self, rules, sheet, frame, columns, bounds):
+        """Devices and Metal1 in band coordinates; returns the pins as router candidates."""
+        pins = {}
+        outputs = {}
+
+        # Strips and contacts
+        for items, bottom in ((self.n_items, frame.n_bottom), (self.p_items, frame.p_bottom)):
+            draw_strip(sheet, rules, items, bottom, self.reach)
+            for item in items:
+                if isinstance(item, Term) and item.contacted:
+                    contact_column(sheet, rules, item, bottom)
+
+        # Gate poly, end cap to end cap
+        p_gates = [item for item in self.p_items if isinstance(item, Gate)]
+        for n_gate, p_gate in zip(self.gates, p_gates):
+            sheet.box("GatPoly", n_gate.x - n_gate.length / 2, frame.n_bottom - rules.endcap,
+                      n_gate.x + n_gate.length / 2, frame.p_bottom + p_gate.width + rules.endcap)
+
+        # Sources to the rails
+        bar = rules.contact / 2
+        for item in self.n_items:
+            if item.net == "VSS":
+                sheet.box("Metal1", item.x - bar, 0.0, item.x + bar, item.contacts[1])
+            elif isinstance(item, Term) and item.contacted:
+                outputs[item.net] = item
+        for item in self.p_items:
+            if item.net == "VDD":
+                sheet.box("Metal1", item.x - bar, item.contacts[0], item.x + bar, frame.height)
+
+        # Output bar across the gap
+        output = next(item for item in self.p_items if isinstance(item, Term) and item.net == self.nets["y"])
+        end = outputs[self.nets["y"]]
+        if self.kind == "inverter":
+            bottom = end.contacts[0]
+        else:
+            # The NAND output runs from the P middle down to a jog along the
+            # top of the N strip, clear of both gate pads, to the N output end.
+            jog_top = frame.n_top - rules.bar_inset
+            bottom = jog_top - rules.metal1_width
+            sheet.box("Metal1", end.x - bar, end.contacts[0], end.x + bar, jog_top)
+            sheet.box("Metal1", min(end.x, output.x) - bar, bottom, max(end.x, output.x) + bar, jog_top)
+        sheet.box("Metal1", output.x - bar, bottom, output.x + bar, output.contacts[1])
+
+        # Output via on the N or P part of the bar
+        via_x, via_y = rules.via1_pad
+        candidates = []
+        for row in frame.n_rows + frame.p_rows:
+            if bottom - EPSILON <= row <= output.contacts[1] + EPSILON:
+                pad = ("Metal1", output.x - via_x / 2, row - via_y / 2, output.x + via_x / 2, row + via_y / 2)
+                candidates.append(Candidate(output.x, row, metal1=(pad,)))
+        pins[self.nets["y"]] = candidates
+
+        # Gate pads and their stretches
+        pad_x, pad_y = rules.gate_pad
+        half_poly = rules.poly_pad / 2
+        row = frame.gap_row
+        for role, column in self.input_columns(rules).items():
+            gate = next(item for item in self.gates if item.net == self.nets[role])
+            sheet.box("GatPoly", min(gate.x - gate.length / 2, column - half_poly), row - half_poly,
+                      max(gate.x + gate.length / 2, column + half_poly), row + half_poly)
+            sheet.square("Cont", column, row, rules.contact)
+            sheet.box("Metal1", column - pad_x / 2, row - pad_y / 2, column + pad_x / 2, row + pad_y / 2)
+            outward = 1 if column > self.anchor else -1
+            found = [Candidate(column, row)]
+            for other in columns:
+                if (other - column) * outward > EPSILON and bounds[0] - EPSILON <= other <= bounds[1] + EPSILON:
+                    stretch = ("Metal1", min(column, other) - pad_x / 2, row - pad_y / 2,
+                               max(column, other) + pad_x / 2, row + pad_y / 2)
+                    found.append(Candidate(other, row, metal1=(stretch,)))
+            pins[self.nets[role]] = found
+        return pins
+
+
+def fit_half(rules, cell, axis):
+    """Check that a cell keeps to its half; returns whether it runs on to the axis.
+
+    A cell whose supply terminals come within half an Activ space of the axis
+    runs them on to the axis, where they merge with the terminals beyond.
+    """
+    low, high = cell.extent(rules)
+    margin = rules.active_space / 2
+    toward = 1 if cell.anchor < axis else -1
+    inner, outer = (high, low) if toward > 0 else (low, high)
+    outer_limit = margin if toward > 0 else 2 * axis - margin
+    if toward * (outer_limit - outer) > EPSILON or toward * (inner - axis) > EPSILON:
+        raise PlacementError(f"the {cell.kind} driving {cell.nets['y']} is wider than half the column "
+                             f"(gate length {cell.length:g} um, pitch {2 * axis:g} um)")
+    if toward * (axis - inner) >= margin - EPSILON:
+        return False
+    if not cell.supply_toward(axis):
+        raise PlacementError(f"the {cell.kind} driving {cell.nets['y']} reaches the axis with a signal terminal")
+    cell.reach = axis
+    return True
+
+
+# ----------------------------------------------------------------------
+# Track router
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Candidate:
+    """One place where a net can take a pin: a grid node and the Metal1 it needs there."""
+    x:        float
+    y:        float
+    layer:    int = METAL2
+    via1:     bool = True
+    edge:     bool = True
+    metal1:   tuple = ()
+
+    def mirrored(self, width):
+        return Candidate(snap(width - self.x), self.y, self.layer, self.via1, self.edge,
+                         tuple((s[0], snap(width - s[3]), s[2], snap(width - s[1]), s[4]) for s in self.metal1))
+
+    def placed(self, place):
+        return Candidate(self.x, snap(place(self.y)), self.layer, self.via1, self.edge,
+                         tuple((s[0], s[1], min(place(s[2]), place(s[4])), s[3], max(place(s[2]), place(s[4])))
+                               for s in self.metal1))
+
+
+@dataclass
+class Terminal:
+    candidates: list
+
+
+@dataclass
+class Net:
+    name:      str
+    terminals: list = field(default_factory=list)
+    twin:      str = None
+
+    def add(self, candidates):
+        if candidates:
+            self.terminals.append(Terminal(list(candidates)))
+
+
+@dataclass
+class Drop:
+    """A Via1-Via2-Via3 stack from a supply strap onto one rail, at one of several tracks."""
+    name:       str
+    row:        float
+    candidates: list
+    twin:       str = None
+    chosen:     tuple = None
+
+
+@dataclass
+class Route:
+    nodes:  set = field(default_factory=set)
+    edges:  set = field(default_factory=set)
+    vias:   set = field(default_factory=set)
+    chosen: list = field(default_factory=list)
+
+    def merge(self, other):
+        self.nodes |= other.nodes
+        self.edges |= other.edges
+        self.vias |= other.vias
+        self.chosen += other.chosen
+
+
+class Router:
+    """Metal2 and Metal3 on a grid of tracks and rows, negotiated net by net.
+
+    Each node carries at most one net. A pin that takes a Via1 is entered
+    along its own layer, so that no landing is left as a lone pad below the
+    least metal area. Below the boundary row the two halves are mirror
+    images: a net with a twin is routed on the left half only, and its
+    mirror image is given to the twin.
+    """
+
+    def __init__(self, columns, metal2_columns, rows, width, boundary, drop_reach):
+        self.columns = list(columns)
+        self.metal2 = {self.column(x) for x in metal2_columns}
+        self.rows = sorted(rows)
+        self.width = width
+        self.boundary = boundary
+        self.drop_reach = drop_reach
+        self.blocked = set()
+
+    def column(self, x):
+        for index, value in enumerate(self.columns):
+            if abs(value - x) < EPSILON:
+                return index
+        raise RoutingError(f"no track at x = {x:.3f} um")
+
+    def row(self, y):
+        for index, value in enumerate(self.rows):
+            if abs(value - y) < EPSILON:
+                return index
+        raise RoutingError(f"no row at y = {y:.3f} um")
+
+    def node(self, x, y, layer):
+        return (self.column(x), self.row(y), layer)
+
+    def exists(self, node):
+        column, row, layer = node
+        return (0 <= column < len(self.columns) and 0 <= row < len(self.rows)
+                and (layer == METAL3 or column in self.metal2) and node not in self.blocked)
+
+    def side(self, node):
+        return self.rows[node[1]] <= self.boundary + EPSILON
+
+    def left(self, node):
+        return self.columns[node[0]] < self.width / 2
+
+    def mirror(self, node):
+        return (len(self.columns) - 1 - node[0], node[1], node[2])
+
+    def moves(self, node):
+        column, row, layer = node
+        for step in (-1, 1):
+            other = (column, row + step, layer)
+            if self.exists(other):
+                length = abs(self.rows[row + step] - self.rows[row])
+                yield other, length * WIRE_COST[(layer, "vertical")], False
+            other = (column + step, row, layer)
+            if self.exists(other):
+                length = abs(self.columns[column + step] - self.columns[column])
+                yield other, length * WIRE_COST[(layer, "horizontal")], False
+        other = (column, row, METAL2 if layer == METAL3 else METAL3)
+        if self.exists(other):
+            yield other, VIA_COST, True
+
+    # ------------------------------------------------------------------
+    # One connection and one net
+    # ------------------------------------------------------------------
+
+    def connect(self, sources, targets, price, allowed):
+        """Cheapest path from any source state to any target; a state is (node, entered by a via)."""
+        best, parent, heap = {}, {}, []
+        for node, by_via in sources:
+            best[(node, by_via)] = 0.0
+            heapq.heappush(heap, (0.0, node, by_via))
+
+        # A path never re-enters its sources, so that a landing left along its
+        # own layer can't come straight back as a dangling stub.
+        start = {node for node, _ in sources}
+        while heap:
+            cost, node, by_via = heapq.heappop(heap)
+            if cost > best.get((node, by_via), math.inf) + EPSILON:
+                continue
+            if node in targets and (not targets[node] or not by_via):
+                path = [(node, by_via)]
+                while path[-1] in parent:
+                    path.append(parent[path[-1]])
+                return path[::-1]
+            for other, step, is_via in self.moves(node):
+                if (is_via and by_via) or other in start or not allowed(other):
+                    continue
+                total = cost + step + price(other)
+                state = (other, is_via)
+                if total < best.get(state, math.inf) - EPSILON:
+                    best[state] = total
+                    parent[state] = (node, by_via)
+                    heapq.heappush(heap, (total, other, is_via))
+        return None
+
+    def add_path(self, route, path):
+        route.nodes.add(path[0][0])
+        for (a, _), (b, by_via) in zip(path, path[1:]):
+            route.nodes.update((a, b))
+            if by_via:
+                route.vias.add((a[0], a[1]))
+            else:
+                route.edges.add(tuple(sorted((a, b))))
+
+    def route_net(self, net, price, allowed):
+        # Free places of each terminal
+        terminals = []
+        for index, terminal in enumerate(net.terminals):
+            found = [(self.node(c.x, c.y, c.layer), c) for c in terminal.candidates]
+            found = [(node, c) for node, c in found if self.exists(node) and allowed(node)]
+            if not found:
+                raise RoutingError(f"{net.name}: terminal {index} has no free place")
+            terminals.append(found)
+
+        # Tree from the scarcest terminal
+        route = Route()
+        chosen = [None] * len(terminals)
+        order = sorted(range(len(terminals)), key=lambda k: len(terminals[k]))
+        first = order[0]
+        states = [(node, candidate.edge) for node, candidate in terminals[first]]
+        joined = {first}
+        while len(joined) < len(terminals):
+            targets, owner = {}, {}
+            for index in order:
+                if index not in joined:
+                    for node, candidate in terminals[index]:
+                        targets[node] = candidate.edge
+                        owner[node] = (index, candidate)
+            path = self.connect(states, targets, price, allowed)
+            if path is None:
+                raise RoutingError(f"{net.name}: no path to its remaining pins")
+            if chosen[first] is None:
+                chosen[first] = next(c for n, c in terminals[first] if n == path[0][0])
+            index, candidate = owner[path[-1][0]]
+            chosen[index] = candidate
+            joined.add(index)
+            self.add_path(route, path)
+            states = [(node, False) for node in route.nodes]
+        if chosen[first] is None:
+            chosen[first] = terminals[first][0][1]
+            route.nodes.add(terminals[first][0][0])
+        route.chosen = chosen
+        return route
+
+    def mirrored(self, route):
+        """The side part of a route, reflected onto the right half."""
+        image = Route()
+        image.nodes = {self.mirror(node) for node in route.nodes if self.side(node)}
+        image.edges = {tuple(sorted((self.mirror(a), self.mirror(b))))
+                       for a, b in route.edges if self.side(a) and self.side(b)}
+        image.vias = {(len(self.columns) - 1 - column, row) for column, row in route.vias
+                      if self.side((column, row, METAL2))}
+        image.chosen = [c.mirrored(self.width) for c in route.chosen if c.y <= self.boundary + EPSILON]
+        return image
+
+    def join_image(self, route, image, price):
+        """Tie the mirrored side part of a self-mirrored net back to its tree above the boundary."""
+        route.merge(image)
+        crossings = [node for node in image.nodes if abs(self.rows[node[1]] - self.boundary) < EPSILON]
+        above = {node for node in route.nodes if not self.side(node)}
+        for node in crossings:
+            original = self.mirror(node)
+            if not any(tuple(sorted((original, other))) in route.edges for other in above):
+                continue
+            path = self.connect([(node, False)], {other: False for other in above}, price,
+                                lambda other: other == node or not self.side(other))
+            if path is None:
+                raise RoutingError("a mirrored branch has no way back to its net")
+            self.add_path(route, path)
+            above |= {n for n, _ in path if not self.side(n)}
+
+    # ------------------------------------------------------------------
+    # Supply drops
+    # ------------------------------------------------------------------
+
+    def footprint(self, x, y, direction, twin):
+        """Nodes a supply drop takes: both layers at its rail and where its landings reach."""
+        column = self.column(x)
+        nodes = [(column, index, layer) for index, value in enumerate(self.rows)
+                 if 0 <= (value - y) * direction < self.drop_reach - EPSILON for layer in (METAL2, METAL3)]
+        if twin and self.side((column, self.row(y), METAL2)):
+            nodes += [self.mirror(node) for node in nodes]
+        return nodes
+
+    def place_drop(self, drop, usage, cost):
+        best = None
+        for x in drop.candidates:
+            for direction in (1, -1):
+                nodes = self.footprint(x, drop.row, direction, drop.twin)
+                if any(not self.exists(node) for node in nodes):
+                    continue
+                total = sum(cost(node) for node in nodes)
+                if best is None or total < best[0] - EPSILON:
+                    best = (total, (x, direction), nodes)
+        if best is None:
+            raise RoutingError(f"no track can take the {drop.name} drop at y = {drop.row:.3f} um")
+        drop.chosen = best[1]
+        return Route(nodes=set(best[2]))
+
+    # ------------------------------------------------------------------
+    # All nets, negotiated
+    # ------------------------------------------------------------------
+
+    def route(self, nets, drops, passes=PASSES):
+        nets = [net for net in nets if net.terminals]
+        reserved = {}
+        for net in nets:
+            for terminal in net.terminals:
+                if len(terminal.candidates) == 1:
+                    c = terminal.candidates[0]
+                    reserved[self.node(c.x, c.y, c.layer)] = net.name
+        # Negotiation state
+        history = {}
+        own, images = {}, {}
+        pressure = 0.5
+
+        def congestion(node, name, twin, usage):
+            others = len({owner.split("@")[0] for owner in usage.get(node, set())} - {name, twin})
+            cost = history.get(node, 0.0) * 0.3
+            if reserved.get(node, name) not in (name, twin):
+                cost += 3.0
+            return cost + pressure * others * 4.0
+
+        for _ in range(passes):
+            # Supply drops first
+            for drop in drops:
+                key = f"{drop.name}@{drop.row}"
+                own.pop(key, None)
+                usage = self.usage(own, images)
+                own[key] = self.place_drop(drop, usage,
+                                           lambda node, usage=usage: congestion(node, drop.name, drop.name, usage))
+
+            # Nets, each ripped up and routed again
+            for net in nets:
+                own.pop(net.name, None)
+                if net.twin:
+                    images.pop(net.twin, None)
+                usage = self.usage(own, images)
+                fixed = {self.node(c.x, c.y, c.layer) for terminal in net.terminals for c in terminal.candidates}
+                terminals = list(net.terminals)
+                if net.name in images:
+                    attach = [Candidate(self.columns[n[0]], self.rows[n[1]], n[2], via1=False, edge=False)
+                              for n in images[net.name].nodes if self.rows[n[1]] >= self.boundary - EPSILON]
+                    fixed |= images[net.name].nodes
+                    if attach:
+                        terminals.append(Terminal(attach))
+                above = any(not self.side(node) for node in fixed)
+
+                def allowed(node, fixed=fixed, above=above, twin=net.twin):
+                    if node in fixed:
+                        return True
+                    if self.side(node):
+                        return twin is not None and self.left(node)
+                    return above
+
+                def price(node, name=net.name, twin=net.twin, usage=usage):
+                    cost = congestion(node, name, twin, usage)
+                    if twin and self.side(node):
+                        cost += congestion(self.mirror(node), name, twin, usage)
+                    return cost
+
+                route = self.route_net(Net(net.name, terminals, net.twin), price, allowed)
+                if net.twin == net.name:
+                    self.join_image(route, self.mirrored(route), price)
+                elif net.twin:
+                    images[net.twin] = self.mirrored(route)
+                own[net.name] = route
+
+            # Done, or raise the price of shared nodes
+            usage = self.usage(own, images)
+            shared = [node for node, names in usage.items() if len({n.split("@")[0] for n in names}) > 1]
+            if not shared:
+                routes = {}
+                for name, route in list(own.items()) + list(images.items()):
+                    if "@" not in name:
+                        routes.setdefault(name, Route()).merge(route)
+                return routes
+            for node in shared:
+                history[node] = history.get(node, 0.0) + 1.0
+            pressure *= 1.5
+        names = sorted({name.split("@")[0] for node in shared for name in usage[node]})
+        raise RoutingError(f"tracks too few for nets {', '.join(names)}")
+
+    def usage(self, own, images):
+        usage = {}
+        for collection in (own, images):
+            for name, route in collection.items():
+                for node in route.nodes:
+                    usage.setdefault(node, set()).add(name)
+        return usage
+
+    # ------------------------------------------------------------------
+    # Shapes
+    # ------------------------------------------------------------------
+
+    def draw(self, rules, sheet, routes):
+        pad_x, pad_y = rules.pad
+        half = rules.metal_width / 2
+        for route in routes.values():
+            for a, b in route.edges:
+                x1, y1 = self.columns[a[0]], self.rows[a[1]]
+                x2, y2 = self.columns[b[0]], self.rows[b[1]]
+                sheet.box(WIRE_LAYERS[a[2]], min(x1, x2) - half, min(y1, y2) - half,
+                          max(x1, x2) + half, max(y1, y2) + half)
+            for column, row in route.vias:
+                x, y = self.columns[column], self.rows[row]
+                sheet.square("Via2", x, y, rules.via)
+                for layer in WIRE_LAYERS.values():
+                    sheet.box(layer, x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
+            for candidate in route.chosen:
+                x, y = candidate.x, candidate.y
+                sheet.box(WIRE_LAYERS[candidate.layer], x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
+                if candidate.via1:
+                    sheet.square("Via1", x, y, rules.via1)
+                for shape in candidate.metal1:
+                    sheet.box(*shape)
+
+
+# ----------------------------------------------------------------------
+# Switch row: pull-down, NBL node and switch along the bottom edge
+# ----------------------------------------------------------------------
+
+@dataclass
+class SwitchRow:
+    sheet:     Sheet
+    stack_row: float
+    rows:      tuple
+    rail:      float
+    pins:      dict
+    fixed:     list
+
+
+def track_landing(rules, sheet, frame, net, via_x, row):
+    """The net's Metal3 track from the bottom edge up to a Via2 at via_x on the given row."""
+    track = frame.boost_tracks[net]
+    half_track = frame.boost_track_width / 2
+    pad_x, pad_y = rules.pad
+    layer = frame.boost_track_layer
+    boxes = [(track - half_track, 0.0, track + half_track, row + pad_y / 2),
+             (min(track - half_track, via_x - pad_x / 2), row - pad_y / 2,
+              max(track + half_track, via_x + pad_x / 2), row + pad_y / 2)]
+    for box in boxes:
+        sheet.box(layer, *box)
+    return [(layer, net, box) for box in boxes]
+
+
+def draw_switch_row(rules, frame, columns, pulldown_w, switch_w, length):
+    """BL, XPDT, NBLT, XSWT and VSS on one strip with the gates contacted above; left half."""
+    sheet = Sheet()
+    axis = frame.pitch / 2
+    half_region = rules.contact_region / 2
+    bottom = snap(rules.poly_space / 2 + rules.endcap)
+
+    # Strip and contacts
+    items = [Term("BL"), Gate("SELT", length, pulldown_w), Term("NBLT"),
+             Gate("SWT", length, switch_w), Term("VSS")]
+    terminal_heights(rules, items)
+    lay_out(rules, [items], rules.active_space / 2 + half_region)
+    bitline, pulldown, node, switch, source = items
+    if source.x + half_region > axis - rules.active_space / 2 + EPSILON:
+        raise ValueError("the pull-down and switch strip is wider than half the column")
+    draw_strip(sheet, rules, items, bottom)
+    for term in (bitline, node, source):
+        contact_column(sheet, rules, term, bottom)
+    strip_top = bottom + max(term.height for term in (bitline, node, source))
+    via_x, via_y = rules.via1_pad
+    pad_x, pad_y = rules.pad
+
+    # NBL node stack
+    stack_row = snap(node.contacts[0] + rules.metal1_endcap + rules.contact / 2)
+    sheet.box("Metal1", node.x - via_x / 2, stack_row - via_y / 2, node.x + via_x / 2, stack_row + via_y / 2)
+    sheet.square("Via1", node.x, stack_row, rules.via1)
+    sheet.square("Via2", node.x, stack_row, rules.via)
+
+    # The Metal2 landing grows towards the axis, away from the bitline, to
+    # keep the NBL node's coupling to BL small.
+    landing_width = rules.up(max(pad_x, rules.metal_area / pad_y))
+    landing_half = rules.up(rules.metal_area / landing_width / 2)
+    landing = (node.x - pad_x / 2, stack_row - landing_half, node.x - pad_x / 2 + landing_width,
+               stack_row + landing_half)
+    sheet.box("Metal2", *landing)
+    fixed = [("Metal2", "NBLT", landing)] + track_landing(rules, sheet, frame, "NBLT", node.x, stack_row)
+
+    # Bitline strap and vias
+    bitline_x = sum(frame.bitline_boxes["BL"]) / 2
+    strap_left, strap_right = bitline_x - via_x / 2, bitline.x + rules.contact / 2
+    low, high = bitline.contacts
+    high = max(high, low + rules.up(max(via_y, rules.metal1_area / (strap_right - strap_left))))
+    sheet.box("Metal1", strap_left, low, strap_right, high)
+    via_pitch = rules.via1 + rules.via1_space
+    for k in range(int((high - low - via_y) / via_pitch + EPSILON) + 1):
+        sheet.square("Via1", bitline_x, low + via_y / 2 + k * via_pitch, rules.via1)
+
+    # Gate pads above the strip
+    gate_x, gate_y = rules.gate_pad
+    half_poly = rules.poly_pad / 2
+    column = columns[0]
+    first_row = snap(max(strip_top - rules.bar_inset + rules.metal1_space + gate_y / 2,
+                         strip_top + rules.poly_to_active + half_poly,
+                         stack_row + landing_half + rules.metal_space + pad_y / 2,
+                         stack_row + rules.row_pitch))
+    second_row = snap(first_row + rules.row_pitch)
+    rail = snap(max(second_row + rules.row_pitch,
+                    second_row + gate_y / 2 + rules.metal1_space + RAIL_WIDTH / 2,
+                    second_row + half_poly + rules.poly_to_active + rules.tie_half))
+    if switch.x - switch.length / 2 - (column + half_poly) < rules.poly_space - EPSILON:
+        raise ValueError("the switch gate runs too close to the pull-down gate pad")
+    for gate, row in ((pulldown, first_row), (switch, second_row)):
+        sheet.box("GatPoly", gate.x - gate.length / 2, bottom - rules.endcap,
+                  gate.x + gate.length / 2, row + half_poly)
+        sheet.box("GatPoly", min(gate.x - gate.length / 2, column - half_poly), row - half_poly,
+                  max(gate.x + gate.length / 2, column + half_poly), row + half_poly)
+        sheet.square("Cont", column, row, rules.contact)
+        sheet.box("Metal1", column - gate_x / 2, row - gate_y / 2, column + gate_x / 2, row + gate_y / 2)
+
+    # Switch source to the rail
+    sheet.box("Metal1", source.x - rules.contact / 2, source.contacts[0], source.x + rules.contact / 2, rail)
+
+    # The boost driver's track rises to the first pad row, where the router
+    # meets it on Metal3, so that Metal2 stays free below the first rail.
+    boost_x = min(columns[1:], key=lambda x: abs(x - frame.boost_tracks["BOOSTT"]))
+    fixed += track_landing(rules, sheet, frame, "BOOSTT", boost_x, first_row)
+    pins = {
+        "SELT":   [Candidate(column, first_row)],
+        "SWT":    [Candidate(column, second_row)],
+        "BOOSTT": [Candidate(boost_x, first_row, METAL3, via1=False, edge=False)],
+    }
+    return SwitchRow(sheet, stack_row, (stack_row, first_row, second_row), rail, pins, fixed)
+
+
+# ----------------------------------------------------------------------
+# Rails, ties, wells and implants
+# ----------------------------------------------------------------------
+
+def draw_rail(rules, sheet, width, y, net):
+    """A Metal1 rail across the cell over a tie of the rail's own kind."""
+    # Rail and tie strip
+    half = rules.tie_half
+    inset = rules.active_space / 2 if net == "VSS" else rules.well_around_tie
+    sheet.box("Metal1", 0.0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2)
+    sheet.box("Activ", inset, y - half, width - inset, y + half)
+
+    # Tie contacts about the axis
+    axis = width / 2
+    step = 2 * rules.contact_pitch
+    reach = axis - inset - rules.contact_in_active - rules.contact / 2
+    if rules.on_grid(axis):
+        count = int(reach / step + EPSILON)
+        offsets = [k * step for k in range(-count, count + 1)]
+    else:
+        count = int((reach - step / 2) / step + EPSILON)
+        offsets = [sign * (step / 2 + k * step) for k in range(count + 1) for sign in (-1, 1)]
+    for offset in offsets:
+        sheet.square("Cont", snap(axis + offset), y, rules.contact)
+    # Substrate tie implant
+    if net == "VSS":
+        grow = rules.psd_around_ptie
+        sheet.box("pSD", inset - grow, y - half - grow, width - inset + grow, y + half + grow)
+
+
+def draw_band_wells(rules, sheet, plan, width):
+    frame = plan.frame
+    low = frame.p_bottom - rules.well_around_p
+    high = frame.height + rules.tie_half + rules.well_around_tie
+    sheet.box("NWell", 0.0, plan.y(low), width, plan.y(high))
+    sheet.box("pSD", 0.0, plan.y(frame.p_bottom - rules.psd_around_gate), width, plan.y(frame.psd_top))
+
+
+def draw_bands(rules, sheet, plans, columns, bounds):
+    """Cells of every band; returns each net's pins, one candidate list a pin."""
+    pins = {}
+    for plan in plans:
+        placed = Placed(sheet, plan.y)
+        for cell in plan.cells:
+            found = cell.draw(rules, placed, plan.frame, columns, bounds(cell))
+            for name, candidates in found.items():
+                pins.setdefault(name, []).append([c.placed(plan.y) for c in candidates])
+    return pins
+
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+
+def check_sizes(rules, sizes):
+    """Sizes in um, or ValueError for one that can't be drawn."""
+    values = {
+        "logic_nmos_w":  sizes.logic_nmos_w,
+        "logic_pmos_w":  sizes.logic_pmos_w,
+        "pulldown_w":    sizes.pulldown_w,
+        "switch_w":      sizes.switch_w,
+        "driver_nmos_w": sizes.driver_nmos_w,
+        "driver_pmos_w": sizes.driver_pmos_w,
+        "delay_l":       sizes.delay_l,
+        "length":        sizes.length,
+    }
+
+    # Widths and lengths
+    found = {}
+    for name, quantity in values.items():
+        try:
+            value = to_float(quantity, um)
+        except (AttributeError, TypeError, ValueError) as error:
+            raise ValueError(f"write_driver {name} = {quantity!r} is not a length ({error})") from None
+        least = rules.poly_width if name in ("delay_l", "length") else rules.active_width
+        if not math.isfinite(value) or value < least - EPSILON:
+            raise ValueError(f"write_driver {name} = {value:g} um is below the least {least:g} um")
+        if not rules.on_grid(value):
+            raise ValueError(f"write_driver {name} = {value:g} um is off the {rules.grid * 1000:g} nm grid")
+        found[name] = round(value, 6)
+
+    # Delay stages
+    stages = sizes.delay_stages
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2 or stages % 2:
+        raise ValueError(f"write_driver delay_stages = {stages!r} must be an even count of at least 2")
+    return found
+
+
+def track_columns(rules, frame):
+    """Track centres of the left half: a Metal3-only track over BL, then Metal2 and Metal3 tracks."""
+    axis = frame.pitch / 2
+    pad_x = rules.pad[0]
+    _, bitline_right = frame.bitline_boxes["BL"]
+    first = snap(bitline_right + rules.metal_space + pad_x / 2)
+    columns = [first]
+    while columns[-1] + rules.track_pitch + pad_x / 2 + rules.metal_space / 2 <= axis + EPSILON:
+        columns.append(snap(columns[-1] + rules.track_pitch))
+    if len(columns) < 3:
+        raise ValueError(f"a {frame.pitch:g} um column holds {len(columns)} Metal2 tracks a half, "
+                         f"and the write driver needs 3")
+
+    # The outer track carries no via, so it keeps only the metal pitch.
+    edge = snap(max(first - rules.track_pitch, pad_x / 2 + rules.metal_space / 2))
+    if first - edge < pad_x + rules.metal_space - EPSILON:
+        raise ValueError("the column is too narrow for a Metal3 track beside the bitline")
+    return edge, columns
+
+
+def side_plans(rules, size, columns, layout, axis):
+    """Driver, KT inverter, SWT NAND, SELT inverter and SELT NAND on the left half, bottom up."""
+    logic = (size["logic_nmos_w"], size["logic_pmos_w"])
+    specs = [
+        ("inverter", {"a": "KT", "y": "BOOSTT"}, (size["driver_nmos_w"], size["driver_pmos_w"])),
+        ("inverter", {"a": "SWT", "y": "KT"}, logic),
+        ("nand2", {"a": "BOOST_EN", "b": "SELT", "y": "SWT"}, logic),
+        ("inverter", {"a": "SELT_N", "y": "SELT"}, logic),
+        ("nand2", {"a": "EN", "b": "DIN_N", "y": "SELT_N"}, logic),
+    ]
+    plans = []
+    for index, ((kind, nets, (n_width, p_width)), (track, direction)) in enumerate(zip(specs, layout)):
+        cell = Cell(kind, columns[track], direction, nets, n_width, p_width, size["length"])
+        cell.build(rules)
+        fit_half(rules, cell, axis)
+        plans.append(BandPlan([cell], flipped=bool(index % 2)))
+    return plans
+
+
+def delay_cells(rules, columns, width, stages, logic, delay_length):
+    """The boost_en chain as inverters, and whether two of them fit a band.
+
+    Two stages share a band when one fits beside its output track in half
+    the column; a longer one takes a band of its own, output on the right half.
+    """
+    margin = rules.active_space / 2
+    cells = [Cell("inverter", columns[-1], 1, {"a": a, "y": y}, *logic, delay_length)
+             for a, y in delay_nets(stages)]
+    probe = cells[0]
+    probe.build(rules)
+    if probe.extent(rules)[0] >= margin - EPSILON:
+        return cells, True
+    for anchor in (snap(width - columns[1]), snap(width - columns[0])):
+        probe.anchor = anchor
+        probe.build(rules)
+        if probe.extent(rules)[0] >= margin - EPSILON:
+            for cell in cells:
+                cell.anchor = anchor
+            return cells, False
+    raise ValueError(f"delay length {delay_length:g} um does not fit a {width:g} um column")
+
+
+def shared_plans(rules, size, stages, columns, width):
+    """EN and DIN logic above the channel, then the boost_en chain."""
+    axis = width / 2
+    a_track, b_track, c_track = columns[0], columns[1], columns[-1]
+    mirror = lambda x: snap(width - x)
+    logic = (size["logic_nmos_w"], size["logic_pmos_w"])
+    length = size["length"]
+    din = Cell("inverter", a_track, -1, {"a": "DIN", "y": "DIN_N"}, *logic, length)
+    enable = Cell("inverter", mirror(a_track), 1, {"a": "EN_N", "y": "EN"}, *logic, length)
+    nand = Cell("nand2", b_track, 1, {"a": "WE", "b": "CSEL", "y": "EN_N"}, *logic, length)
+    rows = [[din, enable], [nand]]
+
+    # The chain climbs the right half and comes back down the left, so that
+    # boost_en ends next to the side bands that it feeds.
+    chain, paired = delay_cells(rules, columns, width, stages, logic, size["delay_l"])
+    if paired:
+        climb, descent = chain[:stages // 2], chain[stages // 2:][::-1]
+
+        # Climbing stages turn their sources to the axis where they fit, so
+        # that a neighbour running on to the axis meets a supply terminal.
+        probe = climb[0]
+        probe.anchor, probe.direction = mirror(a_track), 1
+        probe.build(rules)
+        facing = probe.extent(rules)[0] >= axis + rules.active_space / 2 - EPSILON
+        for cell in climb:
+            cell.anchor, cell.direction = (mirror(a_track), 1) if facing else (mirror(c_track), -1)
+        for cell in descent:
+            cell.anchor, cell.direction = c_track, 1
+        rows[1].append(climb[0])
+        for k, cell in enumerate(descent):
+            rows.append([cell] + ([climb[k + 1]] if k + 1 < len(climb) else []))
+    else:
+        rows += [[cell] for cell in chain]
+
+    plans = [BandPlan(cells, flipped=bool(index % 2)) for index, cells in enumerate(rows)]
+    for plan in plans:
+        for cell in plan.cells:
+            cell.build(rules)
+        if len(plan.cells) == 2:
+            for cell, other in (plan.cells, plan.cells[::-1]):
+                if fit_half(rules, cell, axis):
+                    if not other.supply_toward(axis):
+                        raise PlacementError(f"the cells driving {cell.nets['y']} and {other.nets['y']} "
+                                             f"meet on the axis with unlike terminals")
+                    other.reach = axis
+        else:
+            low, high = plan.cells[0].extent(rules)
+            if low < rules.active_space / 2 - EPSILON or high > width - rules.active_space / 2 + EPSILON:
+                raise ValueError(f"the inverter driving {plan.cells[0].nets['y']} does not fit the column")
+    return plans
+
+
+def gap(first, second):
+    """Distance between two boxes given as (x1, y1, x2, y2); zero when they touch or overlap."""
+    dx = max(first[0] - second[2], second[0] - first[2], 0.0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+def top_clearance(rules, net):
+    """Space above the last rail that keeps its tie, implant and well half their spaces from the edge."""
+    half = rules.tie_half
+    common = [half + rules.active_space / 2, RAIL_WIDTH / 2 + rules.metal1_space / 2]
+    if net == "VSS":
+        return max(common + [half + rules.psd_around_ptie + rules.psd_space / 2])
+    return max(common + [half + rules.well_around_tie + rules.well_space / 2])
+
+
+# ----------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------
+
+def draw_write_driver(kit, sizes, frame, name="write_driver"):
+    """The cell and its geometry, with the first side placement that places and routes."""
+    failures = []
+    for layout in SIDE_LAYOUTS:
+        try:
+            return draw_placed(kit, sizes, frame, name, layout)
+        except (RoutingError, PlacementError) as error:
+            if str(error) not in failures:
+                failures.append(str(error))
+    raise ValueError(f"write_driver can't be drawn in a {frame.pitch:g} um column: {'; '.join(failures)}")
+
+
+def draw_placed(kit, sizes, frame, name, layout):
+    """The cell with one placement of the side cells; PlacementError or RoutingError if it fails."""
+    canvas = Canvas(kit, name)
+    rules = Rules.read(canvas)
+    size = check_sizes(rules, sizes)
+    width = frame.pitch
+    axis = width / 2
+    mirror = lambda x: snap(width - x)
+    edge, columns = track_columns(rules, frame)
+    half_columns = [edge] + columns
+    all_columns = half_columns + [mirror(x) for x in reversed(half_columns)]
+    metal2_columns = [x for x in all_columns if abs(x - edge) > EPSILON and abs(x - mirror(edge)) > EPSILON]
+    pad_x, pad_y = rules.pad
+
+    # ------------------------------------------------------------------
+    # Bands
+    # ------------------------------------------------------------------
+
+    switch = draw_switch_row(rules, frame, columns, size["pulldown_w"], size["switch_w"], size["length"])
+    sides = side_plans(rules, size, columns, layout, axis)
+    boundary = stack_bands(rules, sides, switch.rail)
+    channel = [snap(boundary + k * rules.row_pitch) for k in range(1, CHANNEL_ROWS + 1)]
+    shared = shared_plans(rules, size, sizes.delay_stages, columns, width)
+    shared_base = snap(channel[-1] + rules.row_pitch)
+    stack_bands(rules, shared, shared_base)
+
+    side_sheet = Sheet()
+    side_sheet.shapes += switch.sheet.shapes
+    side_pins = draw_bands(rules, side_sheet, sides, columns, lambda cell: (columns[0], columns[-1]))
+    shared_sheet = Sheet()
+    shared_pins = draw_bands(rules, shared_sheet, shared, metal2_columns,
+                             lambda cell: (columns[0], columns[-1]) if cell.anchor < axis
+                             else (mirror(columns[-1]), mirror(columns[0])))
+
+    # ------------------------------------------------------------------
+    # Rails, ties, wells and implants
+    # ------------------------------------------------------------------
+
+    rails = ([(switch.rail, "VSS")] + [(plan.top, plan.top_net) for plan in sides]
+             + [(shared_base, shared[0].bottom_net)] + [(plan.top, plan.top_net) for plan in shared])
+    common = Sheet()
+    for y, net in rails:
+        draw_rail(rules, common, width, y, net)
+    for plan in sides + shared:
+        draw_band_wells(rules, common, plan, width)
+    height = snap(rails[-1][0] + top_clearance(rules, rails[-1][1]))
+
+    # ------------------------------------------------------------------
+    # Input pins in the channel, reachable from the left edge on Metal3
+    # ------------------------------------------------------------------
+
+    input_pins = {}
+    for net, (row, track) in INPUT_CHANNELS.items():
+        left, right = rules.metal_space / 2, columns[track] + pad_x / 2
+        half = rules.up(max(rules.metal_width, rules.metal_area / (right - left)) / 2)
+        box = (snap(left), snap(channel[row] - half), snap(right), snap(channel[row] + half))
+        shared_sheet.box("Metal3", *box)
+        input_pins[net] = box
+
+    # ------------------------------------------------------------------
+    # Router grid and nets
+    # ------------------------------------------------------------------
+
+    rows = (list(switch.rows) + [y for y, _ in rails] + channel
+            + [row for plan in sides + shared for row in plan.rows()])
+    router = Router(all_columns, metal2_columns, rows, width, boundary, rules.landing + rules.metal_space)
+
+    # Keep-out around the bottom stacks
+    stack = router.row(switch.stack_row)
+    fixed = switch.fixed + [(layer, MIRRORED_NETS[net], (mirror(x2), y1, mirror(x1), y2))
+                            for layer, net, (x1, y1, x2, y2) in switch.fixed]
+    own = {router.node(c.x, c.y, c.layer) for c in switch.pins["BOOSTT"]}
+    own |= {router.mirror(node) for node in own}
+    for column, x in enumerate(all_columns):
+        for row, y in enumerate(router.rows):
+            for layer in (METAL2, METAL3):
+                node = (column, row, layer)
+                pad = (x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
+                near = any(name == WIRE_LAYERS[layer] and gap(pad, box) < rules.metal_space - EPSILON
+                           for name, _, box in fixed)
+                if row == stack or (near and node not in own):
+                    router.blocked.add(node)
+
+    # Nets from the pins
+    nets = {}
+    for name, candidates in switch.pins.items():
+        nets.setdefault(name, Net(name)).add(candidates)
+    for pins in (side_pins, shared_pins):
+        for name, groups in pins.items():
+            for candidates in groups:
+                nets.setdefault(name, Net(name)).add(candidates)
+
+    # Input stubs, clear to the left edge
+    for net, (row, track) in INPUT_CHANNELS.items():
+        y = channel[row]
+        for index, x in enumerate(all_columns):
+            if x < columns[track] - EPSILON:
+                router.blocked.add((index, router.row(y), METAL3))
+        nets[net].add([Candidate(columns[track], y, METAL3, via1=False, edge=False)])
+
+    # Mirror twins and routing order
+    for name, net in nets.items():
+        if name in MIRRORED_NETS:
+            net.twin = MIRRORED_NETS[name]
+        elif name in SELF_MIRRORED_NETS:
+            net.twin = name
+    order = ["BOOSTT", "SELT", "SWT", "KT", "SELT_N", "EN", "BOOST_EN", "DIN_N", "DIN"]
+    ordered = [nets[name] for name in order if name in nets]
+    ordered += [net for name, net in nets.items() if name not in order]
+
+    # Supply drops: the VSS straps ride over the outer Metal3 tracks and VDD
+    # over the axis, on Metal4, and each rail takes one stack whose Metal4
+    # stub keeps a metal space from the other supply's straps.
+    strap_width = rules.metal_width
+    straps = {"VSS": (edge, mirror(edge)), "VDD": (axis,)}
+    drops = []
+    for y, net in rails:
+        other = "VDD" if net == "VSS" else "VSS"
+        found = []
+        for x in metal2_columns:
+            strap = min(straps[net], key=lambda value: abs(value - x))
+            stub = (min(x, strap) - pad_x / 2, y - pad_y / 2, max(x, strap) + pad_x / 2, y + pad_y / 2)
+            if all(gap(stub, (value - strap_width / 2, 0.0, value + strap_width / 2, height))
+                   >= rules.metal_space - EPSILON for value in straps[other]):
+                found.append(x)
+        if y <= boundary + EPSILON:
+            drops.append(Drop(net, y, [x for x in found if x < axis], twin=net))
+        else:
+            drops.append(Drop(net, y, found))
+
+    # Route
+    routes = router.route(ordered, drops)
+    routed = Sheet()
+    router.draw(rules, routed, routes)
+
+    # ------------------------------------------------------------------
+    # Supply straps and drops
+    # ------------------------------------------------------------------
+
+    for x in straps["VSS"] + straps["VDD"]:
+        routed.box("Metal4", x - strap_width / 2, rails[0][0] - pad_y / 2,
+                   x + strap_width / 2, rails[-1][0] + pad_y / 2)
+    for drop in drops:
+        chosen, direction = drop.chosen
+        near = drop.row - direction * pad_y / 2
+        far = near + direction * rules.landing
+        for x in [chosen] + ([mirror(chosen)] if drop.twin else []):
+            strap = min(straps[drop.name], key=lambda value: abs(value - x))
+            for layer, via in (("Via1", rules.via1), ("Via2", rules.via), ("Via3", rules.via)):
+                routed.square(layer, x, drop.row, via)
+            for layer in ("Metal2", "Metal3"):
+                routed.box(layer, x - pad_x / 2, near, x + pad_x / 2, far)
+            routed.box("Metal4", x - pad_x / 2, drop.row - pad_y / 2, x + pad_x / 2, drop.row + pad_y / 2)
+            routed.box("Metal4", min(x, strap) - strap_width / 2, drop.row - strap_width / 2,
+                       max(x, strap) + strap_width / 2, drop.row + strap_width / 2)
+
+    # ------------------------------------------------------------------
+    # Bitlines, boundary and ports
+    # ------------------------------------------------------------------
+
+    for x1, x2 in frame.bitline_boxes.values():
+        common.box(frame.bitline_layer, x1, 0.0, x2, height)
+    common.box("prBoundary", 0.0, 0.0, width, height)
+
+    # All sheets, the side bands with their mirror image
+    common.draw(canvas)
+    side_sheet.draw(canvas, mirror_width=width)
+    shared_sheet.draw(canvas)
+    routed.draw(canvas)
+    canvas.merge()
+
+    # Ports
+    for net, (x1, x2) in frame.bitline_boxes.items():
+        canvas.pin(frame.bitline_layer, net, x1, 0.0, x2, height)
+    half_track = frame.boost_track_width / 2
+    for net, x in frame.boost_tracks.items():
+        canvas.pin(frame.boost_track_layer, net, x - half_track, 0.0, x + half_track, switch.stack_row)
+    for net, box in input_pins.items():
+        canvas.pin("Metal3", net, *box)
+    vss_rails = tuple(y for y, net in rails if net == "VSS")
+    vdd_rails = tuple(y for y, net in rails if net == "VDD")
+    for net, y in (("VSS", vss_rails[0]), ("VDD", vdd_rails[0])):
+        canvas.pin("Metal1", net, 0.0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2)
+
+    geometry = WriteDriverGeometry(
+        width             = width,
+        height            = height,
+        bitline_layer     = frame.bitline_layer,
+        bitline_boxes     = dict(frame.bitline_boxes),
+        boost_track_layer = frame.boost_track_layer,
+        boost_track_width = frame.boost_track_width,
+        boost_tracks      = dict(frame.boost_tracks),
+        input_layer       = "Metal3",
+        input_pins        = input_pins,
+        rail_width        = RAIL_WIDTH,
+        vdd_rails         = vdd_rails,
+        vss_rails         = vss_rails,
+        strap_layer       = "Metal4",
+        strap_width       = strap_width,
+        vdd_straps        = straps["VDD"],
+        vss_straps        = straps["VSS"],
+        side_window       = (0.0, boundary),
+        delay_stages      = sizes.delay_stages,
+    )
+    return canvas, geometry

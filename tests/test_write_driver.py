@@ -1,0 +1,244 @@
+# ======================================================================
+# test_write_driver.py   write driver generator
+# ======================================================================
+
+import dataclasses
+import re
+
+import klayout.db as kdb
+import pytest
+
+from lerassist.kit import load_kit
+from lerassist.layout.bitcell import draw_bitcell
+from lerassist.layout.frame import column_frame
+from lerassist.layout.write_driver import draw_write_driver
+from lerassist.netlist import WRITE_DRIVER_PORTS, write_driver_subckt
+from lerassist.record import read_record
+from lerassist.units import Quantity, um
+
+MIRROR_LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "nSD", "NWell", "Metal1", "Via1", "Metal2", "Via2",
+                 "Metal3", "Via3", "Metal4")
+CONNECTED = (("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"),
+             ("Metal3", "Via3"), ("Via3", "Metal4"))
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="module")
+def record():
+    return read_record()
+
+
+@pytest.fixture(scope="module")
+def frame(kit, record):
+    return column_frame(draw_bitcell(kit, record.bitcell)[1])
+
+
+@pytest.fixture(scope="module")
+def drawn(kit, record, frame):
+    return draw_write_driver(kit, record.write_driver, frame)
+
+
+def sized(record, **changes):
+    values = {key: value if key == "delay_stages" else Quantity(value, um) for key, value in changes.items()}
+    return dataclasses.replace(record.write_driver, **values)
+
+
+def region(canvas, layer, purpose="drawing"):
+    index = canvas.layout.find_layer(*canvas.kit.layer(layer, purpose))
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(canvas.cell.begin_shapes_rec(index)).merged()
+
+
+def um_box(x1, y1, x2, y2):
+    return kdb.Region(kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+
+
+def channels(canvas):
+    """(model, W, L) of every drawn channel; gates run vertically, so W is the height."""
+    wells = region(canvas, "NWell")
+    found = []
+    for polygon in (region(canvas, "Activ") & region(canvas, "GatPoly")).each():
+        box = polygon.bbox()
+        model = "sg13_lv_pmos" if wells.interacting(kdb.Region(box)).count() else "sg13_lv_nmos"
+        found.append((model, round(box.height() / 1000, 3), round(box.width() / 1000, 3)))
+    return sorted(found)
+
+
+def schematic_devices(sizes):
+    pattern = re.compile(r"^X\S+ .* (sg13_lv_\w+) w=([\d.]+)u l=([\d.]+)u$")
+    found = []
+    for line in write_driver_subckt(sizes).splitlines():
+        if line.startswith("X"):
+            model, width, length = pattern.match(line).groups()
+            found.append((model, round(float(width), 3), round(float(length), 3)))
+    return sorted(found)
+
+
+def labels(canvas):
+    found = {}
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        index = canvas.layout.find_layer(*canvas.kit.layer(layer, "text"))
+        for shape in canvas.cell.each_shape(index):
+            if shape.is_text():
+                found[shape.text.string] = (layer, shape.text.trans.disp.x / 1000, shape.text.trans.disp.y / 1000)
+    return found
+
+
+# ----------------------------------------------------------------------
+# Drawn devices
+# ----------------------------------------------------------------------
+
+def test_channels_match_the_schematic(drawn, record):
+    canvas, _ = drawn
+    assert channels(canvas) == schematic_devices(record.write_driver)
+
+
+@pytest.mark.parametrize("changes", [
+    {"delay_stages": 2},
+    {"delay_stages": 8},
+    {"switch_w": 4.0, "driver_nmos_w": 2.0, "driver_pmos_w": 3.0},
+    {"pulldown_w": 0.6, "switch_w": 2.0},
+    {"pulldown_w": 2.0, "switch_w": 0.6},
+    {"logic_nmos_w": 0.15, "logic_pmos_w": 0.15, "delay_l": 1.2},
+])
+def test_other_sizes_are_drawn_as_recorded(kit, record, frame, changes):
+    sizes = sized(record, **changes)
+    canvas, geometry = draw_write_driver(kit, sizes, frame)
+    assert channels(canvas) == schematic_devices(sizes)
+    assert geometry.width == frame.pitch
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"delay_stages": 3}, "even count"),
+    ({"delay_stages": 0}, "even count"),
+    ({"delay_stages": True}, "even count"),
+    ({"pulldown_w": 0.145}, "below the least"),
+    ({"length": 0.125}, "below the least"),
+    ({"switch_w": 1.002}, "off the 5 nm grid"),
+    ({"length": 0.6}, "wider than half the column"),
+    ({"delay_l": 10.0}, "does not fit"),
+])
+def test_undrawable_sizes_fail_with_a_message(kit, record, frame, changes, message):
+    with pytest.raises(ValueError, match=message):
+        draw_write_driver(kit, sized(record, **changes), frame)
+
+
+def test_a_width_that_is_no_length_fails(kit, record, frame):
+    sizes = dataclasses.replace(record.write_driver, driver_nmos_w="1.0")
+    with pytest.raises(ValueError, match="driver_nmos_w .* is not a length"):
+        draw_write_driver(kit, sizes, frame)
+
+
+# ----------------------------------------------------------------------
+# Outline, ports and tracks
+# ----------------------------------------------------------------------
+
+def test_cell_is_one_pitch_wide(drawn, frame):
+    canvas, geometry = drawn
+    assert geometry.width == frame.pitch
+    boundary = region(canvas, "prBoundary").bbox()
+    assert (boundary.left, boundary.bottom) == (0, 0)
+    assert (boundary.right, boundary.top) == (round(frame.pitch * 1000), round(geometry.height * 1000))
+    sram = canvas.layout.find_layer(*canvas.kit.layer("SRAM"))
+    assert sram is None or canvas.cell.shapes(sram).is_empty()
+    assert canvas.cell.child_cells() == 0
+
+
+def test_every_port_is_labelled_on_its_pin(drawn):
+    canvas, _ = drawn
+    found = labels(canvas)
+    assert set(found) == set(WRITE_DRIVER_PORTS)
+    for name, (layer, x, y) in found.items():
+        spot = um_box(x - 0.001, y - 0.001, x + 0.001, y + 0.001)
+        assert not (region(canvas, layer, "pin") & spot).is_empty(), name
+        assert not (region(canvas, layer) & spot).is_empty(), name
+
+
+def test_bitlines_run_the_full_height(drawn, frame):
+    canvas, geometry = drawn
+    metal = region(canvas, frame.bitline_layer)
+    for x1, x2 in frame.bitline_boxes.values():
+        assert (um_box(x1, 0.0, x2, geometry.height) - metal).is_empty()
+
+
+def test_boost_pins_reach_the_bottom_edge(drawn, frame):
+    canvas, _ = drawn
+    pins = region(canvas, frame.boost_track_layer, "pin")
+    half = frame.boost_track_width / 2
+    for net, x in frame.boost_tracks.items():
+        piece = pins & um_box(x - half, 0.0, x + half, 0.01)
+        assert piece.area() == round(frame.boost_track_width * 1000) * 10, net
+        assert labels(canvas)[net][1] == pytest.approx(x)
+
+
+def test_inputs_are_reachable_from_the_left_edge(drawn):
+    canvas, geometry = drawn
+    metal = region(canvas, geometry.input_layer)
+    for net, (x1, y1, x2, y2) in geometry.input_pins.items():
+        corridor = um_box(0.0, y1, x2, y2)
+        assert ((metal & corridor) ^ um_box(x1, y1, x2, y2)).is_empty(), net
+        assert x1 <= 0.105 + 1e-9
+
+
+# ----------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------
+
+def test_rails_cross_the_cell_and_each_supply_is_one_net(drawn):
+    canvas, geometry = drawn
+    layout, cell = canvas.layout, canvas.cell
+    network = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: network.make_layer(layout.layer(*canvas.kit.layer(name)), name)
+              for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")}
+    for name in layers:
+        network.connect(layers[name])
+    for lower, upper in CONNECTED:
+        network.connect(layers[lower], layers[upper])
+    text = network.make_text_layer(layout.layer(*canvas.kit.layer("Metal1", "text")), "labels")
+    network.connect(layers["Metal1"], text)
+    network.extract_netlist()
+
+    rails = region(canvas, "Metal1")
+    half = geometry.rail_width / 2
+    for name, ys in (("VDD", geometry.vdd_rails), ("VSS", geometry.vss_rails)):
+        assert len(ys) >= 3
+        for y in ys:
+            assert (um_box(0.0, y - half, geometry.width, y + half) - rails).is_empty()
+            net = network.probe_net(layers["Metal1"], kdb.DPoint(geometry.width / 2, y))
+            assert net is not None and net.expanded_name() == name, (name, y)
+
+
+# ----------------------------------------------------------------------
+# Mirror symmetry of the side bands
+# ----------------------------------------------------------------------
+
+def mirror_differences(canvas, geometry):
+    """Layers whose drawing in the side window differs from its image about the axis."""
+    width = round(geometry.width * 1000)
+    window = um_box(0.0, 0.0, geometry.width, geometry.side_window[1])
+    flip = kdb.Trans(kdb.Trans.M90, width, 0)
+    differences = []
+    for layer in MIRROR_LAYERS:
+        shapes = region(canvas, layer) & window
+        if not (shapes ^ shapes.transformed(flip)).is_empty():
+            differences.append(layer)
+    return differences
+
+
+def test_sides_are_mirror_images(drawn):
+    canvas, geometry = drawn
+    assert geometry.side_window[1] > 10.0
+    assert mirror_differences(canvas, geometry) == []
+
+
+def test_mirror_check_sees_one_side_changed(kit, record, frame):
+    canvas, geometry = draw_write_driver(kit, record.write_driver, frame)
+    channel = min((polygon.bbox() for polygon in (region(canvas, "Activ") & region(canvas, "GatPoly")).each()),
+                  key=lambda box: (box.bottom, box.left))
+    canvas.box("Activ", channel.left / 1000, channel.top / 1000, channel.right / 1000, channel.top / 1000 + 0.005)
+    assert mirror_differences(canvas, geometry) == ["Activ"]

@@ -4,15 +4,37 @@
 
 lerassist sizes, draws and signs off a 6T SRAM column with a negative-bitline (NBL) write assist on IHP SG13G2. The column, `column16`, holds sixteen logic-rule bitcells on one bitline pair, a precharge and equalise stage, a write driver with its boost_en logic and a boost capacitor split into two equal halves. The devices are the kit's 1.2 V transistors sg13_lv_nmos and sg13_lv_pmos and its MIM capacitor cap_cmim. Every cell is drawn by the project's own KLayout Python generators, and every schematic is written from the sizing record designs/column16.toml.
 
-The first cell built is the bitcell. Its cells, ports and checks are listed in the following table.
+The cells built so far are listed in the following table. Each is signed off on its own, ties its own wells and is exactly one column pitch wide, which is the bitcell's width.
 
 | Cell | Ports | Judged by |
 | --- | --- | --- |
-| bitcell | BL BLB WL Q QB VDD VSS | signoff drc, lvs, pex and lef, rows snm and snm_3sigma, own mirror-symmetry check |
+| bitcell | BL BLB WL Q QB VDD VSS | signoff drc, lvs, pex and lef, rows snm and snm_3sigma, own mirror-symmetry and wide-line checks |
+| precharge | BL BLB PRE_N VDD VSS | signoff drc, lvs, pex and lef, own mirror-symmetry and wide-line checks |
+| write_driver | BL BLB DIN WE CSEL NBLT NBLC BOOSTT BOOSTC VDD VSS | signoff drc, lvs, pex and lef, own wide-line check |
+| boost_cap | NBLT NBLC BOOSTT BOOSTC VSS | signoff drc, lvs, pex and lef, own wide-line check, the planted fault cmim_spacing_cut |
+
+### 1.1 Bitcell
 
 The bitcell is 3.670 um wide and 2.455 um high, 9.01 um2 as `lerassist build column16` prints it. This is above the stretch row bitcell_area (at most 5 um2), which sign-off prints as missed. Its pull-down, access and pull-up transistors are 0.30, 0.20 and 0.15 um wide at 0.13 um length. These are the starting point taken from the plan's bitcell scan until the cell sizer exists. The p-tap and n-tap strip lies along the top edge, so that a row mirrored about that edge shares it. BL and BLB run on Metal2 at the cell's sides, and VSS joins both halves on a Metal2 bar over the tie strip.
 
-The devices, contacts, wells and implants are mirror images about the vertical axis. The cross-couple wiring is the one exception, because a latch that equals its own mirror would join Q to QB on the axis. Q therefore crosses on Metal1 at the gate-contact row and QB on Metal2, inside a band that the generator reports to the mirror check.
+The devices, contacts, wells and implants are mirror images about the vertical axis. The cross-couple wiring is the one exception, because a latch that equals its own mirror would join Q to QB on the axis. Q therefore crosses on Metal1 at the gate-contact row and QB on Metal2. The generator reports the box of that wiring as the crossing window, and the mirror check refuses a window that is larger than the crossing on any side.
+
+### 1.2 Periphery
+
+The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of six inverters of 0.50 um length raises boost_en after WE and CSEL. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.36 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
+
+The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The widths of the write driver, its delay-chain length and stage count and the MIM side are hand-set starting values until the assist sizer exists, and the record says so.
+
+The sizes of the built cells are listed in the following table. They are printed by `lerassist build column16`.
+
+| Cell | Width (um) | Height (um) | Area (um2) |
+| --- | --- | --- | --- |
+| bitcell | 3.670 | 2.455 | 9.010 |
+| precharge | 3.670 | 2.425 | 8.900 |
+| write_driver | 3.670 | 32.040 | 117.587 |
+| boost_cap | 3.670 | 17.960 | 65.913 |
+
+Sign-off extraction reports each half as a cap_cmim of w = l = 1.36 um with its top plate first. The kit's model gives 1.5 fF/um2 of plate area and 0.04 fF/um of perimeter at cap_typ, so a half is 2.992 fF, and the cap corners bcs and wcs scale the area term to 2.715 and 3.269 fF. The wiring inside boost_cap adds about 1.2 fF between each NBL net and its boost net in that extraction, in parallel with the MIM.
 
 ## 2 Tools
 
@@ -36,7 +58,7 @@ The two set-up commands are given in the following table.
 | `make` | sets up the Python environment in .venv and builds column16's cells into build/column16 |
 | `make check` | builds, runs the unit tests, runs the own checks and runs `signoff run signoff/column16.toml` whole |
 
-`lerassist build column16 --out build/` writes bitcell.gds, bitcell.spice, bitcell.lef and the generator's geometry record bitcell.json into build/column16. The test command of CI is `make check`, called by .ci/run, which prints signoff/pending at its end.
+`lerassist build column16 --out build/` writes CELL.gds, CELL.spice, CELL.lef and the generator's geometry record CELL.json of each cell into build/column16. The own checks of `make check` are the mirror check of the bitcell and of the precharge cell, and the wide-line spacing of Metal1 to Metal5 and TopMetal2 on every built cell (`python -m lerassist.checks.rules wide-space`). The test command of CI is `make check`, called by .ci/run, which prints signoff/pending at its end.
 
 ## 4 Open items
 

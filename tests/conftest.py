@@ -1,10 +1,15 @@
 # ======================================================================
-# conftest.py   shared test markers
+# conftest.py   shared test markers and fixtures
 # ======================================================================
 
 import shutil
 
 import pytest
+
+from lerassist.kit import load_kit
+from lerassist.layout.bitcell import draw_bitcell
+from lerassist.layout.frame import column_frame
+from lerassist.record import read_record
 
 
 def pytest_configure(config):
@@ -16,3 +21,22 @@ def pytest_configure(config):
 def pytest_runtest_setup(item):
     if item.get_closest_marker("needs_ngspice") and shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, and this test needs it", pytrace=False)
+
+
+# ----------------------------------------------------------------------
+# Kit, record and column frame
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="session")
+def record():
+    return read_record()
+
+
+@pytest.fixture(scope="session")
+def frame(kit, record):
+    return column_frame(draw_bitcell(kit, record.bitcell)[1])

@@ -7,17 +7,11 @@ import dataclasses
 import klayout.db as kdb
 import pytest
 
-from lerassist.kit import load_kit
 from lerassist.layout.bitcell import draw_bitcell
 from lerassist.netlist import BITCELL_PORTS
 from lerassist.record import read_record
 from lerassist.units import Quantity, um
 from lerassist.views.lef import lef_text
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
 
 
 def gates(canvas):

@@ -8,10 +8,7 @@ import json
 import klayout.db as kdb
 import pytest
 
-from lerassist.kit import load_kit
-from lerassist.layout.bitcell import draw_bitcell
 from lerassist.layout.boost_cap import draw_boost_cap
-from lerassist.layout.frame import column_frame
 from lerassist.netlist import BOOST_CAP_PORTS
 from lerassist.record import read_record
 from lerassist.units import Quantity, to_float, um
@@ -20,16 +17,6 @@ BODY_LAYERS = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5", "Via4")
 STACK       = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4", "Via3", "Metal3",
                "Via2", "Metal2", "Via1", "Metal1")
 PARTNERS    = {"NBLT": "NBLC", "NBLC": "NBLT", "BOOSTT": "BOOSTC", "BOOSTC": "BOOSTT", "VSS": "VSS"}
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-@pytest.fixture(scope="module")
-def frame(kit):
-    return column_frame(draw_bitcell(kit, read_record().bitcell)[1])
 
 
 def sized(side):

@@ -10,7 +10,6 @@ import pytest
 
 from lerassist.checks import features
 from lerassist.checks.features import FeatureError, mirror_findings
-from lerassist.kit import load_kit
 from lerassist.layout.bitcell import draw_bitcell
 from lerassist.record import read_record
 
@@ -59,11 +58,6 @@ LABELS = [
     ("Metal1", "VSS", 0.35, 0.35),
     ("Metal1", "VSS", 2.05, 0.35),
 ]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
 
 
 @pytest.fixture

@@ -13,11 +13,6 @@ from lerassist.kit import (LAYER_MAP, LAYER_PROPERTIES, RULE_TABLE, Kit, KitErro
 from lerassist.units import Quantity, um
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
 @pytest.fixture
 def kit_copy(tmp_path):
     """The three kit files copied under tmp_path/ihp-sg13g2."""

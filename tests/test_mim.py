@@ -7,15 +7,9 @@ import shutil
 
 import pytest
 
-from lerassist.kit import load_kit
 from lerassist.sizing.mim import (CORNER_FILE, MODEL_FILE, SizingError, legal_side, mim_capacitance,
                                   side_for_capacitance)
 from lerassist.units import Quantity, fF, um
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
 
 
 # ----------------------------------------------------------------------

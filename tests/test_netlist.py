@@ -55,7 +55,7 @@ def test_write_driver_counts_its_delay_stages(stages):
     assert text.splitlines()[0] == ".subckt write_driver " + " ".join(WRITE_DRIVER_PORTS)
     assert len(devices(text)) == 40 + 2 * stages
     chain = [line for line in devices(text) if line.startswith(("XNDLY", "XPDLY"))]
-    assert len(chain) == 2 * stages and all("l=0.500u" in line for line in chain)
+    assert len(chain) == 2 * stages and all("l=0.300u" in line for line in chain)
     assert "XNDLY1 DLY1 EN VSS VSS" in text and f"XNDLY{stages} BOOST_EN" in text
 
 

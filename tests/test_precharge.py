@@ -8,28 +8,9 @@ import klayout.db as kdb
 import pytest
 
 from lerassist.checks.features import mirror_findings
-from lerassist.kit import load_kit
-from lerassist.layout.bitcell import draw_bitcell
-from lerassist.layout.frame import column_frame
 from lerassist.layout.precharge import draw_precharge
 from lerassist.netlist import PRECHARGE_PORTS
-from lerassist.record import read_record
 from lerassist.units import Quantity, um
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-@pytest.fixture(scope="module")
-def record():
-    return read_record()
-
-
-@pytest.fixture(scope="module")
-def frame(kit, record):
-    return column_frame(draw_bitcell(kit, record.bitcell)[1])
 
 
 def resized(record, precharge_w, equalise_w, length):

@@ -8,33 +8,14 @@ import re
 import klayout.db as kdb
 import pytest
 
-from lerassist.kit import load_kit
-from lerassist.layout.bitcell import draw_bitcell
-from lerassist.layout.frame import column_frame
 from lerassist.layout.write_driver import draw_write_driver
 from lerassist.netlist import WRITE_DRIVER_PORTS, write_driver_subckt
-from lerassist.record import read_record
-from lerassist.units import Quantity, um
+from lerassist.units import Quantity, to_float, um
 
 MIRROR_LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "nSD", "NWell", "Metal1", "Via1", "Metal2", "Via2",
                  "Metal3", "Via3", "Metal4")
 CONNECTED = (("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"),
              ("Metal3", "Via3"), ("Via3", "Metal4"))
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-@pytest.fixture(scope="module")
-def record():
-    return read_record()
-
-
-@pytest.fixture(scope="module")
-def frame(kit, record):
-    return column_frame(draw_bitcell(kit, record.bitcell)[1])
 
 
 @pytest.fixture(scope="module")
@@ -58,11 +39,14 @@ def um_box(x1, y1, x2, y2):
     return kdb.Region(kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
 
 
-def channels(canvas):
-    """(model, W, L) of every drawn channel; gates run vertically, so W is the height."""
+def channels(canvas, window=None):
+    """(model, W, L) of every drawn channel, or of those inside window; gates run vertically, so W is the height."""
     wells = region(canvas, "NWell")
+    gates = region(canvas, "Activ") & region(canvas, "GatPoly")
+    if window is not None:
+        gates = gates.inside(window)
     found = []
-    for polygon in (region(canvas, "Activ") & region(canvas, "GatPoly")).each():
+    for polygon in gates.each():
         box = polygon.bbox()
         model = "sg13_lv_pmos" if wells.interacting(kdb.Region(box)).count() else "sg13_lv_nmos"
         found.append((model, round(box.height() / 1000, 3), round(box.width() / 1000, 3)))
@@ -159,11 +143,36 @@ def test_every_port_is_labelled_on_its_pin(drawn):
         assert not (region(canvas, layer) & spot).is_empty(), name
 
 
-def test_bitlines_run_the_full_height(drawn, frame):
+def test_bitlines_reach_the_top_edge_and_stop_at_the_strip(drawn, frame):
     canvas, geometry = drawn
+    low, high = geometry.switch_band
+    assert high == geometry.height
+    assert low < geometry.bitline_bottom < high
     metal = region(canvas, frame.bitline_layer)
     for x1, x2 in frame.bitline_boxes.values():
-        assert (um_box(x1, 0.0, x2, geometry.height) - metal).is_empty()
+        assert (um_box(x1, geometry.bitline_bottom, x2, geometry.height) - metal).is_empty()
+        bitline = metal.interacting(um_box(x1, geometry.height - 0.01, x2, geometry.height))
+        assert bitline.bbox().bottom == round(geometry.bitline_bottom * 1000)
+
+
+@pytest.mark.parametrize("changes", [{}, {"pulldown_w": 0.6, "switch_w": 2.0}])
+def test_pulldowns_and_switches_sit_in_the_strip_at_the_top(kit, record, frame, changes):
+    sizes = sized(record, **changes)
+    canvas, geometry = draw_write_driver(kit, sizes, frame)
+    low, high = geometry.switch_band
+    assert high == geometry.height
+    length = round(to_float(sizes.length, um), 3)
+    expected = [("sg13_lv_nmos", round(to_float(width, um), 3), length) for width in (sizes.pulldown_w, sizes.switch_w)]
+    assert channels(canvas, um_box(0.0, low, geometry.width, high)) == sorted(expected * 2)
+
+
+def test_nbl_tracks_run_from_the_bottom_edge_into_the_strip(drawn, frame):
+    canvas, geometry = drawn
+    metal = region(canvas, frame.boost_track_layer)
+    half = frame.boost_track_width / 2
+    for net in ("NBLT", "NBLC"):
+        x = frame.boost_tracks[net]
+        assert (um_box(x - half, 0.0, x + half, geometry.switch_band[0]) - metal).is_empty(), net
 
 
 def test_boost_pins_reach_the_bottom_edge(drawn, frame):
@@ -218,9 +227,11 @@ def test_rails_cross_the_cell_and_each_supply_is_one_net(drawn):
 # ----------------------------------------------------------------------
 
 def mirror_differences(canvas, geometry):
-    """Layers whose drawing in the side window differs from its image about the axis."""
+    """Layers whose drawing in the side windows differs from its image about the axis."""
     width = round(geometry.width * 1000)
-    window = um_box(0.0, 0.0, geometry.width, geometry.side_window[1])
+    window = kdb.Region()
+    for low, high in geometry.side_windows:
+        window += um_box(0.0, low, geometry.width, high)
     flip = kdb.Trans(kdb.Trans.M90, width, 0)
     differences = []
     for layer in MIRROR_LAYERS:
@@ -232,13 +243,17 @@ def mirror_differences(canvas, geometry):
 
 def test_sides_are_mirror_images(drawn):
     canvas, geometry = drawn
-    assert geometry.side_window[1] > 10.0
+    (bottom, lower_top), (upper_base, top) = geometry.side_windows
+    assert bottom == 0.0 and top == geometry.height
+    assert lower_top > 4.0 and top - upper_base > 8.0
     assert mirror_differences(canvas, geometry) == []
 
 
-def test_mirror_check_sees_one_side_changed(kit, record, frame):
+@pytest.mark.parametrize("window", [0, 1])
+def test_mirror_check_sees_one_side_changed(kit, record, frame, window):
     canvas, geometry = draw_write_driver(kit, record.write_driver, frame)
-    channel = min((polygon.bbox() for polygon in (region(canvas, "Activ") & region(canvas, "GatPoly")).each()),
-                  key=lambda box: (box.bottom, box.left))
+    low, high = geometry.side_windows[window]
+    inside = (region(canvas, "Activ") & region(canvas, "GatPoly")).inside(um_box(0.0, low, geometry.width, high))
+    channel = min((polygon.bbox() for polygon in inside.each()), key=lambda box: (box.bottom, box.left))
     canvas.box("Activ", channel.left / 1000, channel.top / 1000, channel.right / 1000, channel.top / 1000 + 0.005)
     assert mirror_differences(canvas, geometry) == ["Activ"]

@@ -16,10 +16,10 @@ METAL2 = 2
 METAL3 = 3
 WIRE_LAYERS = {METAL2: "Metal2", METAL3: "Metal3"}
 
-# Left nets and their right images
+# Left nets and their right images; SWT_LOW is the part of SWT in the bottom window
 MIRRORED_NETS = {
     "BL": "BLB", "NBLT": "NBLC", "BOOSTT": "BOOSTC", "SELT": "SELC", "SELT_N": "SELC_N",
-    "SWT": "SWC", "KT": "KC", "DIN_N": "DIN",
+    "SWT": "SWC", "SWT_LOW": "SWC_LOW", "KT": "KC", "DIN_N": "DIN",
 }
 SELF_MIRRORED_NETS = ("EN", "BOOST_EN")
 
@@ -27,21 +27,23 @@ SELF_MIRRORED_NETS = ("EN", "BOOST_EN")
 RAIL_WIDTH = 0.30
 
 # Output track (index into the left half's Metal2 tracks) and direction of the
-# driver, KT inverter, SWT NAND, SELT inverter and SELT NAND, bottom up. The
-# first that places and routes is kept.
+# driver, KT inverter, SWT NAND, SELT inverter and SELT NAND. The first that
+# places and routes is kept.
 SIDE_LAYOUTS = (
-    ((1, 1), (1, 1), (1, -1), (0, -1), (1, -1)),
-    ((1, -1), (1, -1), (1, 1), (2, 1), (1, 1)),
-    ((0, -1), (1, -1), (1, 1), (2, 1), (1, 1)),
-    ((2, 1), (0, -1), (1, -1), (1, -1), (1, -1)),
-    ((1, 1), (2, 1), (1, -1), (0, -1), (1, -1)),
+    ((0, -1), (1, -1), (1, 1), (0, -1), (1, -1)),
+    ((1, 1), (1, 1), (1, 1), (0, -1), (1, 1)),
+    ((2, 1), (0, -1), (1, -1), (0, -1), (1, -1)),
+    ((1, 1), (1, 1), (1, -1), (0, -1), (1, 1)),
 )
 
-# Routing channel above the side bands
-CHANNEL_ROWS   = 6
+# Routing rows between the shared logic and the upper side bands
+CHANNEL_ROWS   = 4
 
-# Channel row and track of each input stub
-INPUT_CHANNELS = {"WE": (2, 0), "DIN": (3, 1), "CSEL": (4, 2)}
+# Extra router cost of a node under an NBL track or beside it on Metal3,
+# by layer and the spacing below which it applies, and of a Metal4 supply
+# stub across a track
+NBL_COSTS      = ((METAL2, 0.00, 2.0), (METAL3, 0.30, 2.0))
+CROSSING_COST  = 2.0
 
 # Router costs per um and per Via2
 WIRE_COST = {(METAL2, "vertical"): 1.0, (METAL2, "horizontal"): 2.5,
@@ -65,6 +67,7 @@ class WriteDriverGeometry:
     height:             float
     bitline_layer:      str
     bitline_boxes:      dict
+    bitline_bottom:     float
     boost_track_layer:  str
     boost_track_width:  float
     boost_tracks:       dict
@@ -77,7 +80,8 @@ class WriteDriverGeometry:
     strap_width:        float
     vdd_straps:         tuple
     vss_straps:         tuple
-    side_window:        tuple
+    side_windows:       tuple
+    switch_band:        tuple
     delay_stages:       int
 
 
@@ -615,7 +619,7 @@ class Cell:
         for row in frame.n_rows + frame.p_rows:
             if bottom - EPSILON <= row <= output.contacts[1] + EPSILON:
                 pad = ("Metal1", output.x - via_x / 2, row - via_y / 2, output.x + via_x / 2, row + via_y / 2)
-                candidates.append(Candidate(output.x, row, metal1=(pad,)))
+                candidates.append(Candidate(output.x, row, shapes=(pad,)))
         pins[self.nets["y"]] = candidates
 
         # Gate pads and their stretches
@@ -628,13 +632,16 @@ class Cell:
                       max(gate.x + gate.length / 2, column + half_poly), row + half_poly)
             sheet.square("Cont", column, row, rules.contact)
             sheet.box("Metal1", column - pad_x / 2, row - pad_y / 2, column + pad_x / 2, row + pad_y / 2)
+            # A stretch ends a Via1 enclosure past its track; the pad's height
+            # gives the via its line-end enclosure above and below.
             outward = 1 if column > self.anchor else -1
             found = [Candidate(column, row)]
+            reach = rules.via1_pad[0] / 2
             for other in columns:
                 if (other - column) * outward > EPSILON and bounds[0] - EPSILON <= other <= bounds[1] + EPSILON:
-                    stretch = ("Metal1", min(column, other) - pad_x / 2, row - pad_y / 2,
-                               max(column, other) + pad_x / 2, row + pad_y / 2)
-                    found.append(Candidate(other, row, metal1=(stretch,)))
+                    stretch = ("Metal1", min(column - pad_x / 2, other - reach), row - pad_y / 2,
+                               max(column + pad_x / 2, other + reach), row + pad_y / 2)
+                    found.append(Candidate(other, row, shapes=(stretch,)))
             pins[self.nets[role]] = found
         return pins
 
@@ -667,22 +674,22 @@ def fit_half(rules, cell, axis):
 
 @dataclass(frozen=True)
 class Candidate:
-    """One place where a net can take a pin: a grid node and the Metal1 it needs there."""
+    """One place where a net can take a pin: a grid node and the shapes it needs there."""
     x:        float
     y:        float
     layer:    int = METAL2
     via1:     bool = True
     edge:     bool = True
-    metal1:   tuple = ()
+    shapes:   tuple = ()
 
     def mirrored(self, width):
         return Candidate(snap(width - self.x), self.y, self.layer, self.via1, self.edge,
-                         tuple((s[0], snap(width - s[3]), s[2], snap(width - s[1]), s[4]) for s in self.metal1))
+                         tuple((s[0], snap(width - s[3]), s[2], snap(width - s[1]), s[4]) for s in self.shapes))
 
     def placed(self, place):
         return Candidate(self.x, snap(place(self.y)), self.layer, self.via1, self.edge,
                          tuple((s[0], s[1], min(place(s[2]), place(s[4])), s[3], max(place(s[2]), place(s[4])))
-                               for s in self.metal1))
+                               for s in self.shapes))
 
 
 @dataclass
@@ -703,7 +710,7 @@ class Net:
 
 @dataclass
 class Drop:
-    """A Via1-Via2-Via3 stack from a supply strap onto one rail, at one of several tracks."""
+    """A Via1-Via2-Via3 stack from a supply strap onto one rail; candidates are (x, direction, cost)."""
     name:       str
     row:        float
     candidates: list
@@ -730,19 +737,26 @@ class Router:
 
     Each node carries at most one net. A pin that takes a Via1 is entered
     along its own layer, so that no landing is left as a lone pad below the
-    least metal area. Below the boundary row the two halves are mirror
+    least metal area. Inside the side windows the two halves are mirror
     images: a net with a twin is routed on the left half only, and its
     mirror image is given to the twin.
     """
 
-    def __init__(self, columns, metal2_columns, rows, width, boundary, drop_reach):
+    def __init__(self, columns, metal2_columns, rows, width, windows, drop_reach):
         self.columns = list(columns)
         self.metal2 = {self.column(x) for x in metal2_columns}
         self.rows = sorted(rows)
         self.width = width
-        self.boundary = boundary
+        self.windows = tuple(windows)
         self.drop_reach = drop_reach
         self.blocked = set()
+        self.penalty = {}
+
+        # Window rows that face the shared part of the cell
+        lowest, highest = self.rows[0], self.rows[-1]
+        faces = [low for low, _ in self.windows if low > lowest + EPSILON]
+        faces += [high for _, high in self.windows if high < highest - EPSILON]
+        self.faces = {index for index, y in enumerate(self.rows) if any(abs(y - face) < EPSILON for face in faces)}
 
     def column(self, x):
         for index, value in enumerate(self.columns):
@@ -764,8 +778,11 @@ class Router:
         return (0 <= column < len(self.columns) and 0 <= row < len(self.rows)
                 and (layer == METAL3 or column in self.metal2) and node not in self.blocked)
 
+    def inside(self, y):
+        return any(low - EPSILON <= y <= high + EPSILON for low, high in self.windows)
+
     def side(self, node):
-        return self.rows[node[1]] <= self.boundary + EPSILON
+        return self.inside(self.rows[node[1]])
 
     def left(self, node):
         return self.columns[node[0]] < self.width / 2
@@ -879,24 +896,24 @@ class Router:
                        for a, b in route.edges if self.side(a) and self.side(b)}
         image.vias = {(len(self.columns) - 1 - column, row) for column, row in route.vias
                       if self.side((column, row, METAL2))}
-        image.chosen = [c.mirrored(self.width) for c in route.chosen if c.y <= self.boundary + EPSILON]
+        image.chosen = [c.mirrored(self.width) for c in route.chosen if self.inside(c.y)]
         return image
 
     def join_image(self, route, image, price):
-        """Tie the mirrored side part of a self-mirrored net back to its tree above the boundary."""
+        """Tie the mirrored side part of a self-mirrored net back to its tree outside the windows."""
         route.merge(image)
-        crossings = [node for node in image.nodes if abs(self.rows[node[1]] - self.boundary) < EPSILON]
-        above = {node for node in route.nodes if not self.side(node)}
+        crossings = [node for node in image.nodes if node[1] in self.faces]
+        outside = {node for node in route.nodes if not self.side(node)}
         for node in crossings:
             original = self.mirror(node)
-            if not any(tuple(sorted((original, other))) in route.edges for other in above):
+            if not any(tuple(sorted((original, other))) in route.edges for other in outside):
                 continue
-            path = self.connect([(node, False)], {other: False for other in above}, price,
+            path = self.connect([(node, False)], {other: False for other in outside}, price,
                                 lambda other: other == node or not self.side(other))
             if path is None:
                 raise RoutingError("a mirrored branch has no way back to its net")
             self.add_path(route, path)
-            above |= {n for n, _ in path if not self.side(n)}
+            outside |= {n for n, _ in path if not self.side(n)}
 
     # ------------------------------------------------------------------
     # Supply drops
@@ -913,14 +930,13 @@ class Router:
 
     def place_drop(self, drop, usage, cost):
         best = None
-        for x in drop.candidates:
-            for direction in (1, -1):
-                nodes = self.footprint(x, drop.row, direction, drop.twin)
-                if any(not self.exists(node) for node in nodes):
-                    continue
-                total = sum(cost(node) for node in nodes)
-                if best is None or total < best[0] - EPSILON:
-                    best = (total, (x, direction), nodes)
+        for x, direction, extra in drop.candidates:
+            nodes = self.footprint(x, drop.row, direction, drop.twin)
+            if any(not self.exists(node) for node in nodes):
+                continue
+            total = extra + sum(cost(node) for node in nodes)
+            if best is None or total < best[0] - EPSILON:
+                best = (total, (x, direction), nodes)
         if best is None:
             raise RoutingError(f"no track can take the {drop.name} drop at y = {drop.row:.3f} um")
         drop.chosen = best[1]
@@ -945,10 +961,10 @@ class Router:
 
         def congestion(node, name, twin, usage):
             others = len({owner.split("@")[0] for owner in usage.get(node, set())} - {name, twin})
-            cost = history.get(node, 0.0) * 0.3
+            cost = 1.0 + history.get(node, 0.0) + self.penalty.get(node, 0.0)
             if reserved.get(node, name) not in (name, twin):
                 cost += 3.0
-            return cost + pressure * others * 4.0
+            return cost * (1.0 + pressure * others)
 
         for _ in range(passes):
             # Supply drops first
@@ -969,18 +985,18 @@ class Router:
                 terminals = list(net.terminals)
                 if net.name in images:
                     attach = [Candidate(self.columns[n[0]], self.rows[n[1]], n[2], via1=False, edge=False)
-                              for n in images[net.name].nodes if self.rows[n[1]] >= self.boundary - EPSILON]
+                              for n in images[net.name].nodes if n[1] in self.faces]
                     fixed |= images[net.name].nodes
                     if attach:
                         terminals.append(Terminal(attach))
-                above = any(not self.side(node) for node in fixed)
+                outside = any(not self.side(node) for node in fixed)
 
-                def allowed(node, fixed=fixed, above=above, twin=net.twin):
+                def allowed(node, fixed=fixed, outside=outside, twin=net.twin):
                     if node in fixed:
                         return True
                     if self.side(node):
                         return twin is not None and self.left(node)
-                    return above
+                    return outside
 
                 def price(node, name=net.name, twin=net.twin, usage=usage):
                     cost = congestion(node, name, twin, usage)
@@ -1006,7 +1022,7 @@ class Router:
                 return routes
             for node in shared:
                 history[node] = history.get(node, 0.0) + 1.0
-            pressure *= 1.5
+            pressure = min(pressure * 1.5, 1000.0)
         names = sorted({name.split("@")[0] for node in shared for name in usage[node]})
         raise RoutingError(f"tracks too few for nets {', '.join(names)}")
 
@@ -1041,22 +1057,34 @@ class Router:
                 sheet.box(WIRE_LAYERS[candidate.layer], x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
                 if candidate.via1:
                     sheet.square("Via1", x, y, rules.via1)
-                for shape in candidate.metal1:
+                for shape in candidate.shapes:
                     sheet.box(*shape)
 
 
 # ----------------------------------------------------------------------
-# Switch row: pull-down, NBL node and switch along the bottom edge
+# Switch row: bitline, pull-down, NBL node and switch under the top edge
 # ----------------------------------------------------------------------
 
 @dataclass
 class SwitchRow:
-    sheet:     Sheet
-    stack_row: float
-    rows:      tuple
-    rail:      float
-    pins:      dict
-    fixed:     list
+    """The strip and its gate pads; drawn with the top edge at y = 0, turned over by placed()."""
+    sheet:          Sheet
+    node_x:         float
+    stack_row:      float
+    rows:           tuple
+    rail:           float
+    bitline_bottom: float
+    pins:           dict
+    fixed:          list
+
+    def placed(self, height):
+        turn = lambda y: snap(height - y)
+        sheet = Sheet()
+        sheet.shapes = [(layer, x1, turn(y2), x2, turn(y1)) for layer, x1, y1, x2, y2 in self.sheet.shapes]
+        pins = {net: [c.placed(turn) for c in candidates] for net, candidates in self.pins.items()}
+        fixed = [(layer, net, (x1, turn(y2), x2, turn(y1))) for layer, net, (x1, y1, x2, y2) in self.fixed]
+        return SwitchRow(sheet, self.node_x, turn(self.stack_row), tuple(sorted(turn(y) for y in self.rows)),
+                         turn(self.rail), turn(self.bitline_bottom), pins, fixed)
 
 
 def track_landing(rules, sheet, frame, net, via_x, row):
@@ -1073,8 +1101,8 @@ def track_landing(rules, sheet, frame, net, via_x, row):
     return [(layer, net, box) for box in boxes]
 
 
-def draw_switch_row(rules, frame, columns, pulldown_w, switch_w, length):
-    """BL, XPDT, NBLT, XSWT and VSS on one strip with the gates contacted above; left half."""
+def draw_switch_row(rules, frame, edge, columns, pulldown_w, switch_w, length):
+    """BL, XPDT, NBLT, XSWT and VSS on one strip with the gates contacted below it; left half."""
     sheet = Sheet()
     axis = frame.pitch / 2
     half_region = rules.contact_region / 2
@@ -1108,22 +1136,29 @@ def draw_switch_row(rules, frame, columns, pulldown_w, switch_w, length):
     landing = (node.x - pad_x / 2, stack_row - landing_half, node.x - pad_x / 2 + landing_width,
                stack_row + landing_half)
     sheet.box("Metal2", *landing)
-    fixed = [("Metal2", "NBLT", landing)] + track_landing(rules, sheet, frame, "NBLT", node.x, stack_row)
+    fixed = [("Metal2", "NBLT", landing)]
 
-    # Bitline strap and vias
+    # Bitline strap, vias and the bitline from the edge to the last via
     bitline_x = sum(frame.bitline_boxes["BL"]) / 2
     strap_left, strap_right = bitline_x - via_x / 2, bitline.x + rules.contact / 2
     low, high = bitline.contacts
     high = max(high, low + rules.up(max(via_y, rules.metal1_area / (strap_right - strap_left))))
     sheet.box("Metal1", strap_left, low, strap_right, high)
     via_pitch = rules.via1 + rules.via1_space
-    for k in range(int((high - low - via_y) / via_pitch + EPSILON) + 1):
-        sheet.square("Via1", bitline_x, low + via_y / 2 + k * via_pitch, rules.via1)
+    vias = [low + via_y / 2 + k * via_pitch for k in range(int((high - low - via_y) / via_pitch + EPSILON) + 1)]
+    for y in vias:
+        sheet.square("Via1", bitline_x, y, rules.via1)
+    left, right = frame.bitline_boxes["BL"]
+    bitline_box = (left, 0.0, right, snap(vias[-1] + pad_y / 2))
+    sheet.box(frame.bitline_layer, *bitline_box)
+    fixed.append((frame.bitline_layer, "BL", bitline_box))
 
-    # Gate pads above the strip
+    # Gate pads beside the strip: the pull-down's on the outer track and the
+    # switch's on the track nearest its gate, so that SELT and SWT leave the
+    # strip side by side without crossing
     gate_x, gate_y = rules.gate_pad
     half_poly = rules.poly_pad / 2
-    column = columns[0]
+    switch_column = min(columns, key=lambda x: abs(x - switch.x))
     first_row = snap(max(strip_top - rules.bar_inset + rules.metal1_space + gate_y / 2,
                          strip_top + rules.poly_to_active + half_poly,
                          stack_row + landing_half + rules.metal_space + pad_y / 2,
@@ -1132,29 +1167,36 @@ def draw_switch_row(rules, frame, columns, pulldown_w, switch_w, length):
     rail = snap(max(second_row + rules.row_pitch,
                     second_row + gate_y / 2 + rules.metal1_space + RAIL_WIDTH / 2,
                     second_row + half_poly + rules.poly_to_active + rules.tie_half))
-    if switch.x - switch.length / 2 - (column + half_poly) < rules.poly_space - EPSILON:
-        raise ValueError("the switch gate runs too close to the pull-down gate pad")
-    for gate, row in ((pulldown, first_row), (switch, second_row)):
+
+    # The outer track lies too near the cell edge for a poly pad, so that
+    # contact sits half a poly space in and its Metal1 reaches the Via1.
+    outer_contact = snap(max(edge, rules.poly_space / 2 + half_poly))
+    via_half = rules.via1_pad[0] / 2
+    for gate, row, via_column, poly_column in ((pulldown, first_row, edge, outer_contact),
+                                               (switch, second_row, switch_column, switch_column)):
         sheet.box("GatPoly", gate.x - gate.length / 2, bottom - rules.endcap,
                   gate.x + gate.length / 2, row + half_poly)
-        sheet.box("GatPoly", min(gate.x - gate.length / 2, column - half_poly), row - half_poly,
-                  max(gate.x + gate.length / 2, column + half_poly), row + half_poly)
-        sheet.square("Cont", column, row, rules.contact)
-        sheet.box("Metal1", column - gate_x / 2, row - gate_y / 2, column + gate_x / 2, row + gate_y / 2)
+        sheet.box("GatPoly", min(gate.x - gate.length / 2, poly_column - half_poly), row - half_poly,
+                  max(gate.x + gate.length / 2, poly_column + half_poly), row + half_poly)
+        sheet.square("Cont", poly_column, row, rules.contact)
+        sheet.box("Metal1", min(via_column - via_half, poly_column - gate_x / 2), row - gate_y / 2,
+                  max(via_column + via_half, poly_column + gate_x / 2), row + gate_y / 2)
 
-    # Switch source to the rail
-    sheet.box("Metal1", source.x - rules.contact / 2, source.contacts[0], source.x + rules.contact / 2, rail)
+    # Switch source to the rail, stepping out past the switch gate pad
+    bar = rules.contact / 2
+    source_x = snap(max(source.x, switch_column + gate_x / 2 + rules.metal1_space + bar))
+    if source_x + bar > axis - rules.metal1_space / 2 + EPSILON:
+        raise ValueError("the switch source can't pass its gate pad inside half the column")
+    top = source.contacts[1]
+    sheet.box("Metal1", source.x - bar, top - rules.metal1_width, source_x + bar, top)
+    sheet.box("Metal1", source_x - bar, top - rules.metal1_width, source_x + bar, rail)
 
-    # The boost driver's track rises to the first pad row, where the router
-    # meets it on Metal3, so that Metal2 stays free below the first rail.
-    boost_x = min(columns[1:], key=lambda x: abs(x - frame.boost_tracks["BOOSTT"]))
-    fixed += track_landing(rules, sheet, frame, "BOOSTT", boost_x, first_row)
     pins = {
-        "SELT":   [Candidate(column, first_row)],
-        "SWT":    [Candidate(column, second_row)],
-        "BOOSTT": [Candidate(boost_x, first_row, METAL3, via1=False, edge=False)],
+        "SELT": [Candidate(edge, first_row)],
+        "SWT":  [Candidate(switch_column, second_row)],
     }
-    return SwitchRow(sheet, stack_row, (stack_row, first_row, second_row), rail, pins, fixed)
+    return SwitchRow(sheet, node.x, stack_row, (stack_row, first_row, second_row), rail, bitline_box[3],
+                     pins, fixed)
 
 
 # ----------------------------------------------------------------------
@@ -1266,7 +1308,8 @@ def track_columns(rules, frame):
 
 
 def side_plans(rules, size, columns, layout, axis):
-    """Driver, KT inverter, SWT NAND, SELT inverter and SELT NAND on the left half, bottom up."""
+    """Side bands of the left half: driver and KT inverter above the bottom edge, bottom up, and
+    SELT NAND, SELT inverter and SWT NAND below the strip, bottom up."""
     logic = (size["logic_nmos_w"], size["logic_pmos_w"])
     specs = [
         ("inverter", {"a": "KT", "y": "BOOSTT"}, (size["driver_nmos_w"], size["driver_pmos_w"])),
@@ -1276,12 +1319,20 @@ def side_plans(rules, size, columns, layout, axis):
         ("nand2", {"a": "EN", "b": "DIN_N", "y": "SELT_N"}, logic),
     ]
     plans = []
-    for index, ((kind, nets, (n_width, p_width)), (track, direction)) in enumerate(zip(specs, layout)):
+    for (kind, nets, (n_width, p_width)), (track, direction) in zip(specs, layout):
         cell = Cell(kind, columns[track], direction, nets, n_width, p_width, size["length"])
         cell.build(rules)
         fit_half(rules, cell, axis)
-        plans.append(BandPlan([cell], flipped=bool(index % 2)))
-    return plans
+        plans.append(BandPlan([cell], flipped=False))
+
+    # The bottom window starts on the VSS edge rail and the top one ends on the
+    # strip's VSS rail.
+    lower, upper = plans[:2], plans[2:][::-1]
+    for index, plan in enumerate(lower):
+        plan.flipped = bool(index % 2)
+    for index, plan in enumerate(upper):
+        plan.flipped = not (len(upper) - 1 - index) % 2
+    return lower, upper
 
 
 def delay_cells(rules, columns, width, stages, logic, delay_length):
@@ -1308,19 +1359,19 @@ def delay_cells(rules, columns, width, stages, logic, delay_length):
 
 
 def shared_plans(rules, size, stages, columns, width):
-    """EN and DIN logic above the channel, then the boost_en chain."""
+    """The boost_en chain, then the EN and DIN logic under the channel, bottom up."""
     axis = width / 2
     a_track, b_track, c_track = columns[0], columns[1], columns[-1]
     mirror = lambda x: snap(width - x)
     logic = (size["logic_nmos_w"], size["logic_pmos_w"])
     length = size["length"]
-    din = Cell("inverter", a_track, -1, {"a": "DIN", "y": "DIN_N"}, *logic, length)
+    din = Cell("inverter", b_track, 1, {"a": "DIN", "y": "DIN_N"}, *logic, length)
     enable = Cell("inverter", mirror(a_track), 1, {"a": "EN_N", "y": "EN"}, *logic, length)
     nand = Cell("nand2", b_track, 1, {"a": "WE", "b": "CSEL", "y": "EN_N"}, *logic, length)
     rows = [[din, enable], [nand]]
 
-    # The chain climbs the right half and comes back down the left, so that
-    # boost_en ends next to the side bands that it feeds.
+    # The chain runs away from the channel on the right half and back on the
+    # left, so that boost_en ends next to the side bands that it feeds.
     chain, paired = delay_cells(rules, columns, width, stages, logic, size["delay_l"])
     if paired:
         climb, descent = chain[:stages // 2], chain[stages // 2:][::-1]
@@ -1356,6 +1407,11 @@ def shared_plans(rules, size, stages, columns, width):
             low, high = plan.cells[0].extent(rules)
             if low < rules.active_space / 2 - EPSILON or high > width - rules.active_space / 2 + EPSILON:
                 raise ValueError(f"the inverter driving {plan.cells[0].nets['y']} does not fit the column")
+
+    # Bottom up, EN and DIN logic last under the channel, starting on VSS
+    plans = plans[::-1]
+    for index, plan in enumerate(plans):
+        plan.flipped = bool(index % 2)
     return plans
 
 
@@ -1366,8 +1422,8 @@ def gap(first, second):
     return math.hypot(dx, dy)
 
 
-def top_clearance(rules, net):
-    """Space above the last rail that keeps its tie, implant and well half their spaces from the edge."""
+def edge_clearance(rules, net):
+    """Space beside an edge rail that keeps its tie, implant and well half their spaces from the edge."""
     half = rules.tie_half
     common = [half + rules.active_space / 2, RAIL_WIDTH / 2 + rules.metal1_space / 2]
     if net == "VSS":
@@ -1402,26 +1458,37 @@ def draw_placed(kit, sizes, frame, name, layout):
     edge, columns = track_columns(rules, frame)
     half_columns = [edge] + columns
     all_columns = half_columns + [mirror(x) for x in reversed(half_columns)]
-    metal2_columns = [x for x in all_columns if abs(x - edge) > EPSILON and abs(x - mirror(edge)) > EPSILON]
+    cell_columns = [x for x in all_columns if abs(x - edge) > EPSILON and abs(x - mirror(edge)) > EPSILON]
     pad_x, pad_y = rules.pad
+    half_wire = rules.metal_width / 2
+    half_track = frame.boost_track_width / 2
 
     # ------------------------------------------------------------------
-    # Bands
+    # Bands, bottom up: driver window, shared logic, channel, side
+    # window, switch row
     # ------------------------------------------------------------------
 
-    switch = draw_switch_row(rules, frame, columns, size["pulldown_w"], size["switch_w"], size["length"])
-    sides = side_plans(rules, size, columns, layout, axis)
-    boundary = stack_bands(rules, sides, switch.rail)
-    channel = [snap(boundary + k * rules.row_pitch) for k in range(1, CHANNEL_ROWS + 1)]
+    lower, upper = side_plans(rules, size, columns, layout, axis)
     shared = shared_plans(rules, size, sizes.delay_stages, columns, width)
-    shared_base = snap(channel[-1] + rules.row_pitch)
-    stack_bands(rules, shared, shared_base)
+    first_rail = snap(edge_clearance(rules, lower[0].bottom_net))
+    lower_top = stack_bands(rules, lower, first_rail)
+    shared_top = stack_bands(rules, shared, lower_top)
+    channel = [snap(shared_top + k * rules.row_pitch) for k in range(1, CHANNEL_ROWS + 1)]
+    upper_base = snap(channel[-1] + rules.row_pitch)
+    strip_rail = stack_bands(rules, upper, upper_base)
+    switch = draw_switch_row(rules, frame, edge, columns, size["pulldown_w"], size["switch_w"], size["length"])
+    height = snap(strip_rail + switch.rail)
+    strip = switch.placed(height)
+    windows = ((0.0, lower_top), (upper_base, height))
 
     side_sheet = Sheet()
-    side_sheet.shapes += switch.sheet.shapes
-    side_pins = draw_bands(rules, side_sheet, sides, columns, lambda cell: (columns[0], columns[-1]))
+    side_sheet.shapes += strip.sheet.shapes
+    side_bounds = lambda cell: (edge, columns[-1])
+    lower_pins = draw_bands(rules, side_sheet, lower, half_columns, side_bounds)
+    lower_pins["SWT_LOW"] = lower_pins.pop("SWT")
+    upper_pins = draw_bands(rules, side_sheet, upper, half_columns, side_bounds)
     shared_sheet = Sheet()
-    shared_pins = draw_bands(rules, shared_sheet, shared, metal2_columns,
+    shared_pins = draw_bands(rules, shared_sheet, shared, cell_columns,
                              lambda cell: (columns[0], columns[-1]) if cell.anchor < axis
                              else (mirror(columns[-1]), mirror(columns[0])))
 
@@ -1429,40 +1496,85 @@ def draw_placed(kit, sizes, frame, name, layout):
     # Rails, ties, wells and implants
     # ------------------------------------------------------------------
 
-    rails = ([(switch.rail, "VSS")] + [(plan.top, plan.top_net) for plan in sides]
-             + [(shared_base, shared[0].bottom_net)] + [(plan.top, plan.top_net) for plan in shared])
+    rails = ([(first_rail, lower[0].bottom_net)] + [(plan.top, plan.top_net) for plan in lower + shared]
+             + [(upper_base, upper[0].bottom_net)] + [(plan.top, plan.top_net) for plan in upper])
     common = Sheet()
     for y, net in rails:
         draw_rail(rules, common, width, y, net)
-    for plan in sides + shared:
+    for plan in lower + shared + upper:
         draw_band_wells(rules, common, plan, width)
-    height = snap(rails[-1][0] + top_clearance(rules, rails[-1][1]))
 
     # ------------------------------------------------------------------
-    # Input pins in the channel, reachable from the left edge on Metal3
+    # Tracks to the boost capacitor
     # ------------------------------------------------------------------
 
+    # The NBL track runs the full height from the node's stack; the boost
+    # track meets the router on the driver band's lowest row.
+    boost_x = min(columns[1:], key=lambda x: abs(x - frame.boost_tracks["BOOSTT"]))
+    boost_row = lower[0].rows()[0]
+    fixed = list(strip.fixed)
+    fixed += track_landing(rules, side_sheet, frame, "NBLT", strip.node_x, strip.stack_row)
+    fixed += track_landing(rules, side_sheet, frame, "BOOSTT", boost_x, boost_row)
+
+    # ------------------------------------------------------------------
+    # SWT between the windows, on Metal4
+    # ------------------------------------------------------------------
+
+    # The run keeps a metal space from the VDD stubs that leave the inner
+    # track for the axis, and its Via3 steps out to where the Metal3 landing
+    # clears the NBL track. Each half of the run ends on whichever row of its
+    # window the router picks.
+    run_x = snap(columns[-1] - pad_x / 2 - rules.metal_space - half_wire)
+    via_x = snap(frame.boost_tracks["NBLT"] + half_track + rules.metal_space + pad_x / 2)
+    meeting = snap((lower_top + upper_base) / 2)
+
+    def crossing_end(y):
+        shapes = (("Metal4", run_x - half_wire, min(y, meeting) - half_wire, run_x + half_wire,
+                   max(y, meeting) + half_wire),
+                  ("Metal4", run_x - half_wire, y - half_wire, via_x + pad_y / 2, y + half_wire),
+                  ("Via3", via_x - rules.via / 2, y - rules.via / 2, via_x + rules.via / 2, y + rules.via / 2),
+                  ("Metal3", via_x - pad_x / 2, y - pad_y / 2, columns[-1] + pad_x / 2, y + pad_y / 2))
+        return Candidate(columns[-1], y, METAL3, via1=False, edge=False, shapes=shapes)
+
+    crossing_ends = {
+        "SWT_LOW": [crossing_end(y) for plan in lower for y in plan.rows() if y > boost_row + EPSILON],
+        "SWT":     [crossing_end(y) for plan in upper for y in plan.rows()],
+    }
+
+    # ------------------------------------------------------------------
+    # Input pins on Metal2 from the left edge, under the NBL track
+    # ------------------------------------------------------------------
+
+    # DIN and WE land on their gate pads on the first track; CSEL comes in on
+    # the next row of the NAND band and the router takes it to its pad.
+    din_band, nand_band = shared[-1], shared[-2]
+    nand_gap = nand_band.y(nand_band.frame.gap_row)
+    input_rows = {
+        "DIN":  din_band.y(din_band.frame.gap_row),
+        "WE":   nand_gap,
+        "CSEL": min((y for y in nand_band.rows() if abs(y - nand_gap) > EPSILON), key=lambda y: abs(y - nand_gap)),
+    }
     input_pins = {}
-    for net, (row, track) in INPUT_CHANNELS.items():
-        left, right = rules.metal_space / 2, columns[track] + pad_x / 2
+    for net, row in input_rows.items():
+        left, right = rules.metal_space / 2, columns[0] + pad_x / 2
         half = rules.up(max(rules.metal_width, rules.metal_area / (right - left)) / 2)
-        box = (snap(left), snap(channel[row] - half), snap(right), snap(channel[row] + half))
-        shared_sheet.box("Metal3", *box)
+        box = (snap(left), snap(row - half), snap(right), snap(row + half))
+        shared_sheet.box("Metal2", *box)
         input_pins[net] = box
 
     # ------------------------------------------------------------------
     # Router grid and nets
     # ------------------------------------------------------------------
 
-    rows = (list(switch.rows) + [y for y, _ in rails] + channel
-            + [row for plan in sides + shared for row in plan.rows()])
-    router = Router(all_columns, metal2_columns, rows, width, boundary, rules.landing + rules.metal_space)
+    rows = (list(strip.rows) + [y for y, _ in rails] + channel
+            + [row for plan in lower + shared + upper for row in plan.rows()])
+    router = Router(all_columns, all_columns, rows, width, windows, rules.landing + rules.metal_space)
 
-    # Keep-out around the bottom stacks
-    stack = router.row(switch.stack_row)
-    fixed = switch.fixed + [(layer, MIRRORED_NETS[net], (mirror(x2), y1, mirror(x1), y2))
-                            for layer, net, (x1, y1, x2, y2) in switch.fixed]
-    own = {router.node(c.x, c.y, c.layer) for c in switch.pins["BOOSTT"]}
+    # Keep-out around the fixed tracks and stacks
+    stack = router.row(strip.stack_row)
+    fixed += [(layer, MIRRORED_NETS[net], (mirror(x2), y1, mirror(x1), y2)) for layer, net, (x1, y1, x2, y2) in fixed]
+    boost_end = Candidate(boost_x, boost_row, METAL3, via1=False, edge=False)
+    own = {router.node(boost_end.x, boost_end.y, boost_end.layer)}
     own |= {router.mirror(node) for node in own}
     for column, x in enumerate(all_columns):
         for row, y in enumerate(router.rows):
@@ -1474,22 +1586,31 @@ def draw_placed(kit, sizes, frame, name, layout):
                 if row == stack or (near and node not in own):
                     router.blocked.add(node)
 
+    # Cost of running with an NBL track
+    nbl_tracks = (frame.boost_tracks["NBLT"], frame.boost_tracks["NBLC"])
+    for column, x in enumerate(all_columns):
+        spacing = min(abs(x - track) - pad_x / 2 - half_track for track in nbl_tracks)
+        for layer in (METAL2, METAL3):
+            cost = next((cost for kind, below, cost in NBL_COSTS if kind == layer and spacing < below), 0.0)
+            for row in range(len(router.rows)):
+                if cost:
+                    router.penalty[(column, row, layer)] = cost
+
     # Nets from the pins
     nets = {}
-    for name, candidates in switch.pins.items():
-        nets.setdefault(name, Net(name)).add(candidates)
-    for pins in (side_pins, shared_pins):
+    for pins in (strip.pins, lower_pins, upper_pins, shared_pins):
         for name, groups in pins.items():
+            groups = [groups] if pins is strip.pins else groups
             for candidates in groups:
                 nets.setdefault(name, Net(name)).add(candidates)
+    nets["BOOSTT"].add([boost_end])
+    for name, candidates in crossing_ends.items():
+        nets[name].add(candidates)
 
-    # Input stubs, clear to the left edge
-    for net, (row, track) in INPUT_CHANNELS.items():
-        y = channel[row]
-        for index, x in enumerate(all_columns):
-            if x < columns[track] - EPSILON:
-                router.blocked.add((index, router.row(y), METAL3))
-        nets[net].add([Candidate(columns[track], y, METAL3, via1=False, edge=False)])
+    # Input stubs, over the outer track
+    for net, row in input_rows.items():
+        router.blocked.add(router.node(edge, row, METAL2))
+        nets[net].add([Candidate(columns[0], row, METAL2, via1=False, edge=False)])
 
     # Mirror twins and routing order
     for name, net in nets.items():
@@ -1497,29 +1618,43 @@ def draw_placed(kit, sizes, frame, name, layout):
             net.twin = MIRRORED_NETS[name]
         elif name in SELF_MIRRORED_NETS:
             net.twin = name
-    order = ["BOOSTT", "SELT", "SWT", "KT", "SELT_N", "EN", "BOOST_EN", "DIN_N", "DIN"]
+    order = ["BOOSTT", "SELT", "SWT", "SWT_LOW", "KT", "SELT_N", "EN", "BOOST_EN", "DIN_N", "DIN"]
     ordered = [nets[name] for name in order if name in nets]
     ordered += [net for name, net in nets.items() if name not in order]
 
-    # Supply drops: the VSS straps ride over the outer Metal3 tracks and VDD
-    # over the axis, on Metal4, and each rail takes one stack whose Metal4
-    # stub keeps a metal space from the other supply's straps.
+    # Supply drops: the VSS straps ride over the outer tracks and VDD over
+    # the axis, on Metal4, and each rail takes one stack whose Metal4 stub
+    # keeps a metal space from the other supply's straps, and whose landings
+    # stay inside the cell, clear of the tracks.
     strap_width = rules.metal_width
     straps = {"VSS": (edge, mirror(edge)), "VDD": (axis,)}
+    keepout = [box for layer, _, box in fixed if layer in WIRE_LAYERS.values()] + list(input_pins.values())
     drops = []
     for y, net in rails:
         other = "VDD" if net == "VSS" else "VSS"
+        mirrored = router.inside(y)
         found = []
-        for x in metal2_columns:
+        for x in all_columns:
+            if mirrored and x > axis:
+                continue
             strap = min(straps[net], key=lambda value: abs(value - x))
-            stub = (min(x, strap) - pad_x / 2, y - pad_y / 2, max(x, strap) + pad_x / 2, y + pad_y / 2)
-            if all(gap(stub, (value - strap_width / 2, 0.0, value + strap_width / 2, height))
-                   >= rules.metal_space - EPSILON for value in straps[other]):
-                found.append(x)
-        if y <= boundary + EPSILON:
-            drops.append(Drop(net, y, [x for x in found if x < axis], twin=net))
-        else:
-            drops.append(Drop(net, y, found))
+            stub = (min(x - pad_x / 2, strap - strap_width / 2), y - pad_y / 2,
+                    max(x + pad_x / 2, strap + strap_width / 2), y + pad_y / 2)
+            blocking = list(straps[other]) + [run_x]
+            if any(gap(stub, (value - strap_width / 2, 0.0, value + strap_width / 2, height))
+                   < rules.metal_space - EPSILON for value in blocking):
+                continue
+            crossings = sum(1 for track in nbl_tracks if min(x, strap) < track < max(x, strap))
+            for direction in (1, -1):
+                near = y - direction * pad_y / 2
+                far = near + direction * rules.landing
+                landing = (x - pad_x / 2, min(near, far), x + pad_x / 2, max(near, far))
+                if min(landing[1], height - landing[3]) < rules.metal_space / 2 - EPSILON:
+                    continue
+                if any(gap(landing, box) < rules.metal_space - EPSILON for box in keepout):
+                    continue
+                found.append((x, direction, crossings * CROSSING_COST))
+        drops.append(Drop(net, y, found, twin=net if mirrored else None))
 
     # Route
     routes = router.route(ordered, drops)
@@ -1543,19 +1678,16 @@ def draw_placed(kit, sizes, frame, name, layout):
                 routed.square(layer, x, drop.row, via)
             for layer in ("Metal2", "Metal3"):
                 routed.box(layer, x - pad_x / 2, near, x + pad_x / 2, far)
-            routed.box("Metal4", x - pad_x / 2, drop.row - pad_y / 2, x + pad_x / 2, drop.row + pad_y / 2)
-            routed.box("Metal4", min(x, strap) - strap_width / 2, drop.row - strap_width / 2,
-                       max(x, strap) + strap_width / 2, drop.row + strap_width / 2)
+            routed.box("Metal4", min(x - pad_x / 2, strap - strap_width / 2), drop.row - pad_y / 2,
+                       max(x + pad_x / 2, strap + strap_width / 2), drop.row + pad_y / 2)
 
     # ------------------------------------------------------------------
-    # Bitlines, boundary and ports
+    # Boundary and ports
     # ------------------------------------------------------------------
 
-    for x1, x2 in frame.bitline_boxes.values():
-        common.box(frame.bitline_layer, x1, 0.0, x2, height)
     common.box("prBoundary", 0.0, 0.0, width, height)
 
-    # All sheets, the side bands with their mirror image
+    # All sheets, the side windows with their mirror image
     common.draw(canvas)
     side_sheet.draw(canvas, mirror_width=width)
     shared_sheet.draw(canvas)
@@ -1564,12 +1696,11 @@ def draw_placed(kit, sizes, frame, name, layout):
 
     # Ports
     for net, (x1, x2) in frame.bitline_boxes.items():
-        canvas.pin(frame.bitline_layer, net, x1, 0.0, x2, height)
-    half_track = frame.boost_track_width / 2
+        canvas.pin(frame.bitline_layer, net, x1, strip.bitline_bottom, x2, height)
     for net, x in frame.boost_tracks.items():
-        canvas.pin(frame.boost_track_layer, net, x - half_track, 0.0, x + half_track, switch.stack_row)
+        canvas.pin(frame.boost_track_layer, net, x - half_track, 0.0, x + half_track, first_rail)
     for net, box in input_pins.items():
-        canvas.pin("Metal3", net, *box)
+        canvas.pin("Metal2", net, *box)
     vss_rails = tuple(y for y, net in rails if net == "VSS")
     vdd_rails = tuple(y for y, net in rails if net == "VDD")
     for net, y in (("VSS", vss_rails[0]), ("VDD", vdd_rails[0])):
@@ -1580,10 +1711,11 @@ def draw_placed(kit, sizes, frame, name, layout):
         height            = height,
         bitline_layer     = frame.bitline_layer,
         bitline_boxes     = dict(frame.bitline_boxes),
+        bitline_bottom    = strip.bitline_bottom,
         boost_track_layer = frame.boost_track_layer,
         boost_track_width = frame.boost_track_width,
         boost_tracks      = dict(frame.boost_tracks),
-        input_layer       = "Metal3",
+        input_layer       = "Metal2",
         input_pins        = input_pins,
         rail_width        = RAIL_WIDTH,
         vdd_rails         = vdd_rails,
@@ -1592,7 +1724,8 @@ def draw_placed(kit, sizes, frame, name, layout):
         strap_width       = strap_width,
         vdd_straps        = straps["VDD"],
         vss_straps        = straps["VSS"],
-        side_window       = (0.0, boundary),
+        side_windows      = windows,
+        switch_band       = (strip.rail, height),
         delay_stages      = sizes.delay_stages,
     )
     return canvas, geometry

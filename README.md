@@ -21,9 +21,9 @@ The devices, contacts, wells and implants are mirror images about the vertical a
 
 ### 1.2 Periphery
 
-The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of six inverters of 0.50 um length raises boost_en after WE and CSEL. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.36 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
+The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of six inverters of 0.30 um length raises boost_en after WE and CSEL. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The pull-downs and switches sit in one strip along the write driver's top edge, next to the bitcells, so that the bitlines end there. The NBL nodes run from that strip down to the boost capacitor on their Metal3 tracks instead. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.36 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
 
-The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The widths of the write driver, its delay-chain length and stage count and the MIM side are hand-set starting values until the assist sizer exists, and the record says so.
+The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The widths of the write driver, its delay-chain length and stage count and the MIM side are starting values chosen before the assist sizer exists, and the record says so.
 
 The sizes of the built cells are listed in the following table. They are printed by `lerassist build column16`.
 
@@ -31,10 +31,10 @@ The sizes of the built cells are listed in the following table. They are printed
 | --- | --- | --- | --- |
 | bitcell | 3.670 | 2.455 | 9.010 |
 | precharge | 3.670 | 2.425 | 8.900 |
-| write_driver | 3.670 | 32.040 | 117.587 |
+| write_driver | 3.670 | 30.675 | 112.577 |
 | boost_cap | 3.670 | 17.960 | 65.913 |
 
-Sign-off extraction reports each half as a cap_cmim of w = l = 1.36 um with its top plate first. The kit's model gives 1.5 fF/um2 of plate area and 0.04 fF/um of perimeter at cap_typ, so a half is 2.992 fF, and the cap corners bcs and wcs scale the area term to 2.715 and 3.269 fF. The wiring inside boost_cap adds about 1.2 fF between each NBL net and its boost net in that extraction, in parallel with the MIM.
+Sign-off extraction reports each half as a cap_cmim of w = l = 1.36 um with its top plate first. The kit's model gives 1.5 fF/um2 of plate area and 0.04 fF/um of perimeter at cap_typ, so a half is 2.992 fF, and the cap corners bcs and wcs scale the area term to 2.715 and 3.269 fF. The wiring inside boost_cap adds about 1.2 fF between each NBL net and its boost net in that extraction, in parallel with the MIM. In the sign-off extraction of write_driver, each bitline carries 0.35 fF of wiring and each NBL node 4.9 to 5.2 fF, most of it on the NBL track that runs the height of the cell.
 
 ## 2 Tools
 

@@ -9,14 +9,8 @@ import pytest
 
 from lerassist.checks import rules
 from lerassist.checks.rules import RuleError, wide_space_findings, wide_space_rules
-from lerassist.kit import load_kit
 
 STEP   = 0.005
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
 
 
 def rule_of(kit, name, layer):
@@ -156,3 +150,67 @@ def test_command_exit_codes(tmp_path, kit, capsys):
     assert "Mn.e" in capsys.readouterr().out
     assert run(["wide-space", legal, tmp_path / "absent.gds"]) == 2
     assert "no such layout file" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Substrate-tie distance
+# ----------------------------------------------------------------------
+
+def draw_tie_and_device(path, kit, distance, tie=True, well_over_device=False):
+    """A contacted p-tap at the origin and an N+ active strip whose far edge lies `distance` um away."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ties")
+
+    def box(layer, *corners):
+        top.shapes(layout.layer(*kit.layer(layer))).insert(db.DBox(*corners))
+
+    if tie:
+        box("Activ", 0.0, 0.0, 0.5, 0.5)
+        box("pSD", -0.1, -0.1, 0.6, 0.6)
+        box("Cont", 0.17, 0.17, 0.33, 0.33)
+    box("Activ", 1.5, 0.0, 0.5 + distance, 0.5)
+    if well_over_device:
+        box("NWell", 1.0, -1.0, distance + 2.0, 1.5)
+    layout.write(str(path))
+    return path
+
+
+def test_n_plus_just_inside_lu_b_passes(tmp_path, kit):
+    assert rules.tie_distance_findings(draw_tie_and_device(tmp_path / "in.gds", kit, 19.9), kit=kit) == []
+
+
+def test_n_plus_just_past_lu_b_fails_at_its_far_end(tmp_path, kit):
+    findings = rules.tie_distance_findings(draw_tie_and_device(tmp_path / "out.gds", kit, 20.1), kit=kit)
+    assert [finding.rule for finding in findings] == ["LU.b"]
+    x1, y1, x2, y2 = findings[0].location
+    assert (x1, x2) == pytest.approx((20.5, 20.6), abs=0.002)
+
+
+def test_n_plus_inside_a_well_is_not_judged(tmp_path, kit):
+    path = draw_tie_and_device(tmp_path / "well.gds", kit, 30.0, well_over_device=True)
+    assert rules.tie_distance_findings(path, kit=kit) == []
+
+
+def test_layout_without_a_tie_fails(tmp_path, kit):
+    with pytest.raises(RuleError, match="no substrate tie"):
+        rules.tie_distance_findings(draw_tie_and_device(tmp_path / "none.gds", kit, 5.0, tie=False), kit=kit)
+
+
+def test_uncontacted_p_plus_is_no_tie(tmp_path, kit):
+    path = draw_tie_and_device(tmp_path / "bare.gds", kit, 5.0)
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.clear_layer(layout.find_layer(*kit.layer("Cont")))
+    layout.write(str(path))
+    with pytest.raises(RuleError, match="no substrate tie"):
+        rules.tie_distance_findings(path, kit=kit)
+
+
+def test_lu_b_command_exit_codes(tmp_path, kit, capsys):
+    inside = draw_tie_and_device(tmp_path / "in.gds", kit, 19.9)
+    outside = draw_tie_and_device(tmp_path / "out.gds", kit, 20.1)
+    assert run(["lu-b", inside]) == 0
+    assert run(["lu-b", inside, outside]) == 1
+    assert "LU.b" in capsys.readouterr().out
+    assert run(["lu-b", tmp_path / "absent.gds"]) == 2

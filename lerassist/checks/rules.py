@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +25,9 @@ WIDE_SPACE_RULES = (
     ("Mn.f",   ("Metal2", "Metal3", "Metal4", "Metal5")),
     ("TM2.bR", ("TopMetal2",)),
 )
+
+
+CIRCLE_STEPS = 64
 
 
 class RuleError(Exception):
@@ -139,6 +143,50 @@ def wide_space_findings(path, cell=None, kit=None):
 
 
 # ----------------------------------------------------------------------
+# Substrate-tie distance
+# ----------------------------------------------------------------------
+
+def tie_distance_findings(path, cell=None, kit=None):
+    """Parts of N+ active outside an n-well that lie farther than LU.b from every substrate tie."""
+    kit = kit if kit is not None else load_kit()
+    layout, top = read_top(path, cell)
+    dbu = layout.dbu
+
+    active  = layer_region(layout, top, kit.layer("Activ"))
+    implant = layer_region(layout, top, kit.layer("pSD"))
+    well    = layer_region(layout, top, kit.layer("NWell"))
+    contact = layer_region(layout, top, kit.layer("Cont"))
+
+    n_plus = (active - implant) - well
+    ties   = ((active & implant) - well).interacting(contact)
+    if ties.is_empty():
+        raise RuleError(f"{path}: no substrate tie (contacted P+ active outside an n-well)")
+    if n_plus.is_empty():
+        return []
+
+    # The reach is the ties grown by a polygon inscribed in the LU.b circle,
+    # with vertices on the axes, so a part reported may lie up to 0.12 % nearer
+    # than LU.b diagonally but never farther.
+    limit = kit.rule("LU.b").m_as("um")
+    radius = limit / dbu
+    circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * step / CIRCLE_STEPS)),
+                                  round(radius * math.sin(2 * math.pi * step / CIRCLE_STEPS)))
+                         for step in range(CIRCLE_STEPS)])
+    reach = ties.minkowski_sum(circle)
+    far = n_plus - reach
+    findings = []
+    for polygon in far.each():
+        box = polygon.bbox()
+        findings.append(RuleFinding(
+            rule     = "LU.b",
+            layer    = "Activ",
+            space    = limit,
+            location = (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu),
+        ))
+    return findings
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
@@ -148,16 +196,24 @@ def main(argv=None):
     wide = commands.add_parser("wide-space", help="wide-line spacing on Metal1 to Metal5 and TopMetal2")
     wide.add_argument("gds", nargs="+", help="layout files, one top cell each")
     wide.add_argument("--cell", help="cell to check, where a file holds more than one top cell")
+    ties = commands.add_parser("lu-b", help="distance of N+ active outside an n-well to a substrate tie")
+    ties.add_argument("gds", nargs="+", help="layout files, one top cell each")
+    ties.add_argument("--cell", help="cell to check, where a file holds more than one top cell")
     arguments = parser.parse_args(argv)
+
+    check, title = {
+        "wide-space": (wide_space_findings, "wide-line spacing"),
+        "lu-b":       (tie_distance_findings, "substrate-tie distance"),
+    }[arguments.command]
 
     failed = False
     for path in arguments.gds:
         try:
-            findings = wide_space_findings(path, arguments.cell)
+            findings = check(path, arguments.cell)
         except (RuleError, KitError) as error:
-            print(f"wide-space: {error}", file=sys.stderr)
+            print(f"{arguments.command}: {error}", file=sys.stderr)
             sys.exit(2)
-        print(f"wide-line spacing  {path}")
+        print(f"{title}  {path}")
         for finding in findings:
             print(f"  {finding}")
         print(f"  {'FAIL' if findings else 'PASS'}  {len(findings)} finding{'s' if len(findings) != 1 else ''}")

@@ -9,7 +9,7 @@ BUILD     := build/column16
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build test checks signoff check
+.PHONY: all setup build test checks signoff check budget
 
 all: setup build
 
@@ -36,16 +36,18 @@ build: setup
 # Tests and own checks
 # ----------------------------------------------------------------------
 
-test: setup
+test: build
 	$(PYTHON) -m pytest -q
 
-CELLS := bitcell precharge write_driver boost_cap
+CELLS := bitcell precharge write_driver boost_cap column16
 
 checks: build
 	$(PYTHON) -m lerassist.checks.features mirror $(BUILD)/bitcell.gds --geometry $(BUILD)/bitcell.json
 	$(PYTHON) -m lerassist.checks.features mirror $(BUILD)/precharge.gds --cell precharge \
 		--ports BL,BLB,PRE_N,VDD,VSS
 	$(PYTHON) -m lerassist.checks.rules wide-space $(foreach cell,$(CELLS),$(BUILD)/$(cell).gds)
+	$(PYTHON) -m lerassist.checks.rules lu-b $(BUILD)/column16.gds
+	$(PYTHON) -m lerassist.checks.features column $(BUILD)/column16.gds
 
 # ----------------------------------------------------------------------
 # Sign-off
@@ -57,3 +59,13 @@ signoff: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/column16.toml
 
 check: build test checks signoff
+
+# ----------------------------------------------------------------------
+# Budgets
+# ----------------------------------------------------------------------
+
+# Runs one column bench and the whole sign-off on cores 0 and 1 and prints
+# the figures with the run that made each; it takes about an hour.
+budget: build
+	signoff extract signoff/column16.toml column16
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m lerassist.budget

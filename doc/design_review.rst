@@ -30,12 +30,12 @@ The twelve findings of the first review are listed in the following table.
      - high
      - With the word line up, the flipped cell's access device and pull-down carry current into the negative bitline and clamp it, so a capacitor sized from the relation leaves row nbl_depth short.
      - Cboost is sized on nbl bench transients with the word line up and mismatch. The relation check runs with every word line low and prints the word-line-up depth beside it.
-     - Row nbl_depth at tt_cmin_125 and the relation check. Not built yet.
+     - Row nbl_depth at tt_cmin_125 on the nbl bench, which keeps the written cell on the bitline. The relation check is not built yet.
    * - 3
      - high
      - A delay chain timed on the slow corner started the boost with the bitline up to 17.8 % of VDD above ground at other corners, and opening the switch and falling the boost driver on one edge cost 56 mV at ff.
      - The chain leaves at most 2 % of VDD at boost start at all twelve corners, and the switch opens before the driver falls.
-     - A bench figure of the residual at boost start at all corners. Not built yet.
+     - The nbl bench prints residual_mv, the written bitline's voltage when the boost driver falls through 90 % of VDD, for each side at every corner that it runs. The sizing of the chain to 2 % at all twelve corners is not built yet.
    * - 4
      - high
      - A bitcell without ties fails sign-off alone, since lvs reports an untied well or substrate as an open and the deck checks LU.a and LU.b.
@@ -60,7 +60,7 @@ The twelve findings of the first review are listed in the following table.
      - high
      - A two- or threefold pull-up still writes at sf_m40, so a small patch is missed, and a write that never crosses voided the run through its crossing measure.
      - The patch width is the smallest that fails the worst sample at sf_m40, found by a run. Failures come from the cell levels at the end of the run, and the crossing measure is in may_fail.
-     - The fault pullup_widened with fails = spec:write_ok. Not built yet.
+     - The fault pullup_widened with fails = spec:write_ok, its width found by tests/faults/pullup_search.py. The write bench takes its failures from the cell levels at the end of each write and lists its crossing measures in may_fail.
    * - 9
      - medium
      - The sizer needed the extraction of a layout built from the record that it was still writing, and make check judged layouts that CI had not built.
@@ -70,12 +70,12 @@ The twelve findings of the first review are listed in the following table.
      - high
      - CI could not end within 60 minutes on two cores at 2 s a column run, with the faults in series at the end.
      - Column runs of at most 1 s, vmin by bisection, a 48 ns pattern with an end-of-run check, and make budget on two cores.
-     - make budget on two cores. Not built yet.
+     - make budget on two cores, which runs one column bench and the whole sign-off on cores 0 and 1. The column runs are longer than planned, because ngspice spends about 1 s expanding the kit's device subcircuits of a 157-device column before it simulates.
    * - 11
      - medium
      - Two MIM halves side by side need at least 5.25 um, or 11.05 um with dummies, because of Mim.c and the TopMetal1 width and space.
      - The halves are stacked along the column with dummies at both ends, and neighbouring columns' capacitors are staggered below a 3.28 um pitch.
-     - signoff drc on boost_cap in every CI run. column16, array16x16 and the matching-features check are not built yet.
+     - signoff drc on boost_cap and column16 and the matching-features check on column16 in every CI run. array16x16 is not built yet.
    * - 12
      - medium
      - A vmin bench stepping down from 1.2 V by 10 mV could never go below 0.80 V and printed its floor as Vmin.
@@ -85,7 +85,7 @@ The twelve findings of the first review are listed in the following table.
 3 Cases of the second review
 ============================
 
-The second review read the plan and the specification without simulating. Each of its four cases held for the plan as written. None can be simulated whole yet, because the column, its write driver and its benches are not built. Each case's rule is therefore written into the reason of the rows that it concerns on signoff/pending, so that the benches are built to it. The cases are listed in the following table.
+The second review read the plan and the specification without simulating. Each of its four cases held for the plan as written. Each case's rule was written into the reason of the rows that it concerns on signoff/pending, and the write, nbl and disturb benches are built to it. The latest word-line rise after WE is 300 ps, the parameter t_wl_late of the benches, which keeps the word line up before boost_en at ff and 1.32 V. The cases are listed in the following table.
 
 .. list-table::
    :header-rows: 1

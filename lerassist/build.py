@@ -9,24 +9,26 @@ from pathlib import Path
 from lerassist.kit import load_kit
 from lerassist.layout.bitcell import draw_bitcell
 from lerassist.layout.boost_cap import draw_boost_cap
+from lerassist.layout.column import draw_column16
 from lerassist.layout.frame import column_frame
 from lerassist.layout.precharge import draw_precharge
 from lerassist.layout.write_driver import draw_write_driver
-from lerassist.netlist import (BITCELL_PORTS, BOOST_CAP_PORTS, PRECHARGE_PORTS, WRITE_DRIVER_PORTS,
-                               write_schematic)
+from lerassist.netlist import (BITCELL_PORTS, BOOST_CAP_PORTS, COLUMN16_PORTS, PRECHARGE_PORTS, ROWS,
+                               WRITE_DRIVER_PORTS, write_schematic)
 from lerassist.record import read_record
 from lerassist.views.lef import lef_text
 
-CELLS = ("bitcell", "precharge", "write_driver", "boost_cap")
+CELLS = ("bitcell", "precharge", "write_driver", "boost_cap", "column16")
 
 PORTS = {
     "bitcell":      BITCELL_PORTS,
     "precharge":    PRECHARGE_PORTS,
     "write_driver": WRITE_DRIVER_PORTS,
     "boost_cap":    BOOST_CAP_PORTS,
+    "column16":     COLUMN16_PORTS,
 }
 
-INPUTS = {"WL", "PRE_N", "DIN", "WE", "CSEL"}
+INPUTS = {"WL", "PRE_N", "DIN", "WE", "CSEL", *(f"WL{row}" for row in range(ROWS))}
 USES   = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -53,14 +55,17 @@ def build_column16(out, record_path=None):
     write_cell(kit, record, "bitcell", canvas, bitcell, folder)
     frame = column_frame(bitcell)
 
-    geometries = {"bitcell": bitcell}
-    drawn = {
+    drawn = {"bitcell": (canvas, bitcell)}
+    draws = {
         "precharge":    lambda: draw_precharge(kit, record.precharge, frame),
         "write_driver": lambda: draw_write_driver(kit, record.write_driver, frame),
         "boost_cap":    lambda: draw_boost_cap(kit, record.boost_cap, frame),
     }
-    for cell, draw in drawn.items():
-        canvas, geometry = draw()
-        write_cell(kit, record, cell, canvas, geometry, folder)
-        geometries[cell] = geometry
-    return geometries
+    for cell, draw in draws.items():
+        drawn[cell] = draw()
+        write_cell(kit, record, cell, *drawn[cell], folder)
+
+    # The column places copies of the cells just written.
+    drawn["column16"] = draw_column16(kit, record, drawn)
+    write_cell(kit, record, "column16", *drawn["column16"], folder)
+    return {cell: geometry for cell, (_, geometry) in drawn.items()}

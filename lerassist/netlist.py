@@ -8,6 +8,8 @@ BITCELL_PORTS      = ("BL", "BLB", "WL", "Q", "QB", "VDD", "VSS")
 PRECHARGE_PORTS    = ("BL", "BLB", "PRE_N", "VDD", "VSS")
 WRITE_DRIVER_PORTS = ("BL", "BLB", "DIN", "WE", "CSEL", "NBLT", "NBLC", "BOOSTT", "BOOSTC", "VDD", "VSS")
 BOOST_CAP_PORTS    = ("NBLT", "NBLC", "BOOSTT", "BOOSTC", "VSS")
+ROWS               = 16
+COLUMN16_PORTS     = ("BL", "BLB", *(f"WL{row}" for row in range(ROWS)), "PRE_N", "WE", "CSEL", "DIN", "VDD", "VSS")
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -109,7 +111,7 @@ def write_driver_subckt(sizes):
 
     # Each side: the switch gate falls first and the boost driver two stages
     # after it, so the switch is open before the capacitor kicks.
-    for side, select, bitline in (("T", "SELT", "BL"), ("C", "SELC", "BLB")):
+    for side, select, bitline, opposite in (("T", "SELT", "BL", "BLB"), ("C", "SELC", "BLB", "BL")):
         devices += _nand2(f"SW{side}", "BOOST_EN", select, f"SW{side}", n, p, length)
         devices += _inverter(f"K{side}", f"SW{side}", f"K{side}", n, p, length)
         devices += _inverter(f"BOOST{side}", f"K{side}", f"BOOST{side}",
@@ -118,6 +120,11 @@ def write_driver_subckt(sizes):
                                sizes.pulldown_w, length))
         devices.append(_device(f"SW{side}", f"NBL{side}", f"SW{side}", "VSS", "VSS", NMOS,
                                sizes.switch_w, length))
+
+        # The bitline that is not written is held at VDD, because the written
+        # cell would otherwise read it down and keep its own value.
+        devices.append(_device(f"HOLD{side}", opposite, f"{select}_N", "VDD", "VDD", PMOS,
+                               sizes.hold_w, length))
     return _subckt("write_driver", WRITE_DRIVER_PORTS, devices)
 
 
@@ -141,11 +148,33 @@ def boost_cap_subckt(sizes):
     ])
 
 
+# ----------------------------------------------------------------------
+# Column
+# ----------------------------------------------------------------------
+
+def column16_subckt():
+    """Sixteen bitcells, row 0 nearest the write driver, with the periphery; each row has its own Q and QB."""
+    rows = [f"XROW{row} BL BLB WL{row} Q{row} QB{row} VDD VSS bitcell" for row in range(ROWS)]
+    return _subckt("column16", COLUMN16_PORTS, [
+        *rows,
+        "XPRE BL BLB PRE_N VDD VSS precharge",
+        "XDRV BL BLB DIN WE CSEL NBLT NBLC BOOSTT BOOSTC VDD VSS write_driver",
+        "XCAP NBLT NBLC BOOSTT BOOSTC VSS boost_cap",
+    ])
+
+
+def column16_cells(record):
+    """The column with every cell it places, for a simulation that is given no cells of its own."""
+    return "".join(SCHEMATICS[cell](record) for cell in ("bitcell", "precharge", "write_driver", "boost_cap",
+                                                          "column16"))
+
+
 SCHEMATICS = {
     "bitcell":      lambda record: bitcell_subckt(record.bitcell),
     "precharge":    lambda record: precharge_subckt(record.precharge),
     "write_driver": lambda record: write_driver_subckt(record.write_driver),
     "boost_cap":    lambda record: boost_cap_subckt(record.boost_cap),
+    "column16":     lambda record: column16_subckt(),
 }
 
 

@@ -18,8 +18,8 @@ FIELDS = {
     "bitcell":      {"pulldown_w_um", "pulldown_l_um", "access_w_um", "access_l_um", "pullup_w_um",
                      "pullup_l_um"},
     "precharge":    {"precharge_w_um", "equalise_w_um", "length_um"},
-    "write_driver": {"logic_nmos_w_um", "logic_pmos_w_um", "pulldown_w_um", "switch_w_um", "driver_nmos_w_um",
-                     "driver_pmos_w_um", "delay_l_um", "delay_stages", "length_um"},
+    "write_driver": {"logic_nmos_w_um", "logic_pmos_w_um", "pulldown_w_um", "switch_w_um", "hold_w_um",
+                     "driver_nmos_w_um", "driver_pmos_w_um", "delay_l_um", "delay_stages", "length_um"},
     "boost_cap":    {"mim_side_um"},
 }
 
@@ -51,6 +51,7 @@ class WriteDriverSizes:
     logic_pmos_w:  Quantity
     pulldown_w:    Quantity
     switch_w:      Quantity
+    hold_w:        Quantity
     driver_nmos_w: Quantity
     driver_pmos_w: Quantity
     delay_l:       Quantity
@@ -152,6 +153,7 @@ def read_record(path=DEFAULT_RECORD):
         logic_pmos_w  = width("write_driver", "logic_pmos_w_um"),
         pulldown_w    = width("write_driver", "pulldown_w_um"),
         switch_w      = width("write_driver", "switch_w_um"),
+        hold_w        = width("write_driver", "hold_w_um"),
         driver_nmos_w = width("write_driver", "driver_nmos_w_um"),
         driver_pmos_w = width("write_driver", "driver_pmos_w_um"),
         delay_l       = length("write_driver", "delay_l_um"),

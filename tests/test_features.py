@@ -1,5 +1,5 @@
 # ======================================================================
-# test_features.py   mirror-symmetry check on synthetic and drawn bitcells
+# test_features.py   mirror and column feature checks
 # ======================================================================
 
 import json
@@ -438,3 +438,136 @@ def test_command_refuses_a_garbled_record(built, capsys):
     record.write_text('{"crossing_window": [0.695, 0.68,')
     assert run(["mirror", gds, "--geometry", record]) == 2
     assert "no geometry record" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Synthetic column: capacitor stack and ties
+# ----------------------------------------------------------------------
+# Four 1 um MIM squares stacked along y, each on its own Metal5 plate under
+# its own TopMetal1. A TopVia1 ties the top plate of each end square to its
+# Metal5, which makes it a dummy; the two squares between are the halves.
+# Beside the stack, an n-well holds P+ active and a contacted n-tap, and
+# N+ active outside it has a contacted substrate tie.
+
+MIM_BOTTOMS = {"XCDB": 1.0, "XCT": 3.5, "XCC": 6.0, "XCDT": 8.5}
+DUMMIES     = ("XCDB", "XCDT")
+
+
+def plate(name, side=1.0):
+    bottom = MIM_BOTTOMS[name]
+    shapes = [
+        ("MIM",       (1.0, bottom, 2.0, round(bottom + side, 3))),
+        ("Vmim",      (1.3, bottom + 0.3, 1.7, bottom + 0.7)),
+        ("Metal5",    (0.6, bottom - 0.4, 2.4, bottom + 1.4)),
+        ("TopMetal1", (0.65, bottom - 0.1, 2.1, bottom + 1.1)),
+    ]
+    if name in DUMMIES:
+        shapes.append(("TopVia1", (0.7, bottom + 0.3, 0.9, bottom + 0.7)))
+    return shapes
+
+
+TIES = [
+    ("NWell", (2.8, 1.0, 3.8, 3.0)),
+    ("Activ", (3.0, 1.2, 3.2, 1.8)),
+    ("pSD",   (2.9, 1.1, 3.3, 1.9)),
+    ("Activ", (3.3, 2.4, 3.6, 2.7)),
+    ("Cont",  (3.4, 2.5, 3.5, 2.6)),
+    ("Activ", (3.0, 4.0, 3.3, 4.5)),
+    ("Activ", (3.0, 5.0, 3.3, 5.3)),
+    ("pSD",   (2.9, 4.9, 3.4, 5.4)),
+    ("Cont",  (3.1, 5.1, 3.2, 5.2)),
+]
+
+N_TAP     = [("Activ", (3.3, 2.4, 3.6, 2.7)), ("Cont", (3.4, 2.5, 3.5, 2.6))]
+P_TIE_CUT = ("Cont", (3.1, 5.1, 3.2, 5.2))
+
+
+def column_shapes(sides=None, without=()):
+    sides = sides or {}
+    shapes = [("prBoundary", (0.0, 0.0, 4.0, 10.5))] + TIES
+    for name in MIM_BOTTOMS:
+        if name not in without:
+            shapes += plate(name, sides.get(name, 1.0))
+    return shapes
+
+
+def kinds_of(findings):
+    return sorted(finding.kind for finding in findings)
+
+
+def test_equal_halves_pass(draw, kit):
+    assert features.column_findings(draw(column_shapes(), [], cell="column16"), kit=kit) == []
+
+
+@pytest.mark.parametrize("larger", ["XCT", "XCC"])
+def test_halves_1p1_percent_apart_fail(draw, kit, larger):
+    findings = features.column_findings(draw(column_shapes({larger: 1.011}), [], cell="column16"), kit=kit)
+    assert kinds_of(findings) == ["match"]
+    assert "1.10 %" in findings[0].detail
+
+
+@pytest.mark.parametrize("larger", ["XCT", "XCC"])
+@pytest.mark.parametrize("side", [1.009, 1.010])
+def test_halves_up_to_1_percent_apart_pass(draw, kit, larger, side):
+    assert features.column_findings(draw(column_shapes({larger: side}), [], cell="column16"), kit=kit) == []
+
+
+@pytest.mark.parametrize("missing, end", [("XCDB", "below"), ("XCDT", "above")])
+def test_missing_dummy_fails(draw, kit, missing, end):
+    findings = features.column_findings(draw(column_shapes(without=(missing,)), [], cell="column16"), kit=kit)
+    assert [finding.detail for finding in findings] == [f"no dummy MIM plate {end} the capacitor halves"]
+
+
+def test_untied_dummy_counts_as_a_third_half(draw, kit):
+    tie = next(shape for shape in plate("XCDT") if shape[0] == "TopVia1")
+    shapes = [shape for shape in column_shapes() if shape != tie]
+    findings = features.column_findings(draw(shapes, [], cell="column16"), kit=kit)
+    assert [finding.detail for finding in findings] == ["3 capacitor halves, 2 expected"]
+
+
+def test_mim_off_its_metal5_is_reported(draw, kit):
+    bottom_plate = next(shape for shape in plate("XCDT") if shape[0] == "Metal5")
+    shapes = [shape for shape in column_shapes() if shape != bottom_plate]
+    findings = features.column_findings(draw(shapes, [], cell="column16"), kit=kit)
+    assert kinds_of(findings) == ["dummy", "plate"]
+
+
+@pytest.mark.parametrize("removed", [N_TAP, N_TAP[1:]], ids=["no tap", "tap without contact"])
+def test_well_without_tap_fails(draw, kit, removed):
+    shapes = [shape for shape in column_shapes() if shape not in removed]
+    findings = features.column_findings(draw(shapes, [], cell="column16"), kit=kit)
+    assert [(finding.layer, finding.kind) for finding in findings] == [("NWell", "tie")]
+
+
+def test_substrate_without_tie_fails(draw, kit):
+    shapes = [shape for shape in column_shapes() if shape != P_TIE_CUT]
+    findings = features.column_findings(draw(shapes, [], cell="column16"), kit=kit)
+    assert [(finding.layer, finding.kind) for finding in findings] == [("Substrate", "tie")]
+
+
+def test_command_column_passes(draw, capsys):
+    assert run(["column", draw(column_shapes(), [], cell="column16")]) == 0
+    assert "PASS" in capsys.readouterr().out
+
+
+def test_command_column_reports_findings(draw, capsys):
+    assert run(["column", draw(column_shapes({"XCT": 1.011}), [], cell="column16")]) == 1
+    assert "FAIL  1 finding" in capsys.readouterr().out
+
+
+def test_command_column_missing_gds(tmp_path, capsys):
+    assert run(["column", tmp_path / "features_absent.gds"]) == 2
+    assert "no such layout file" in capsys.readouterr().err
+
+
+def test_command_column_unreadable_gds(tmp_path, capsys):
+    path = tmp_path / "features_garbled.gds"
+    path.write_bytes(b"not a stream file")
+    assert run(["column", path]) == 2
+    assert "not readable" in capsys.readouterr().err
+
+
+def test_command_column_without_mim(draw, capsys):
+    shapes = [shape for shape in column_shapes() if shape[0] != "MIM"]
+    assert run(["column", draw(shapes, [], cell="column16")]) == 2
+    assert "holds no MIM" in capsys.readouterr().err

@@ -27,6 +27,7 @@ logic_nmos_w_um  = 0.30
 logic_pmos_w_um  = 0.45
 pulldown_w_um    = 1.00
 switch_w_um      = 1.00
+hold_w_um        = 0.60
 driver_nmos_w_um = 1.00
 driver_pmos_w_um = 1.50
 delay_l_um       = 0.50

@@ -110,6 +110,8 @@ def test_compose_drops_the_deck_copies_and_sets_the_corner(tmp_path):
     assert ".lib cornerMOSlv.lib mos_ss_mismatch" in text
     assert ".lib cornerCAP.lib cap_bcs_mismatch" in text
     assert ".option seed=7" in text and ".temp 125" in text and ".param vdd=0.9" in text
+    # ngspice evaluates the kit's devices on two threads unless told otherwise
+    assert ".option num_threads=1" in text
     assert "vdd VDD 0 0.9" in text
     assert "mos_tt" not in text and "inv.spice" not in text and ".param vdd=1.2" not in text
     assert f".include {(tmp_path / 'helper.spice').resolve()}" in text

@@ -12,8 +12,8 @@ from lerassist.layout.write_driver import draw_write_driver
 from lerassist.netlist import WRITE_DRIVER_PORTS, write_driver_subckt
 from lerassist.units import Quantity, to_float, um
 
-MIRROR_LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "nSD", "NWell", "Metal1", "Via1", "Metal2", "Via2",
-                 "Metal3", "Via3", "Metal4")
+DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "nSD", "NWell")
+WIRING_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 CONNECTED = (("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"),
              ("Metal3", "Via3"), ("Via3", "Metal4"))
 
@@ -89,6 +89,8 @@ def test_channels_match_the_schematic(drawn, record):
     {"pulldown_w": 0.6, "switch_w": 2.0},
     {"pulldown_w": 2.0, "switch_w": 0.6},
     {"logic_nmos_w": 0.15, "logic_pmos_w": 0.15, "delay_l": 1.2},
+    {"hold_w": 0.15},
+    {"hold_w": 1.5},
 ])
 def test_other_sizes_are_drawn_as_recorded(kit, record, frame, changes):
     sizes = sized(record, **changes)
@@ -102,6 +104,8 @@ def test_other_sizes_are_drawn_as_recorded(kit, record, frame, changes):
     ({"delay_stages": 0}, "even count"),
     ({"delay_stages": True}, "even count"),
     ({"pulldown_w": 0.145}, "below the least"),
+    ({"hold_w": 0.145}, "below the least"),
+    ({"hold_w": 0.602}, "off the 5 nm grid"),
     ({"length": 0.125}, "below the least"),
     ({"switch_w": 1.002}, "off the 5 nm grid"),
     ({"length": 0.6}, "wider than half the column"),
@@ -156,14 +160,42 @@ def test_bitlines_reach_the_top_edge_and_stop_at_the_strip(drawn, frame):
 
 
 @pytest.mark.parametrize("changes", [{}, {"pulldown_w": 0.6, "switch_w": 2.0}])
-def test_pulldowns_and_switches_sit_in_the_strip_at_the_top(kit, record, frame, changes):
+def test_pulldowns_switches_and_holds_sit_in_the_strip_at_the_top(kit, record, frame, changes):
     sizes = sized(record, **changes)
     canvas, geometry = draw_write_driver(kit, sizes, frame)
     low, high = geometry.switch_band
     assert high == geometry.height
     length = round(to_float(sizes.length, um), 3)
     expected = [("sg13_lv_nmos", round(to_float(width, um), 3), length) for width in (sizes.pulldown_w, sizes.switch_w)]
+    expected += [("sg13_lv_pmos", round(to_float(sizes.hold_w, um), 3), length)]
     assert channels(canvas, um_box(0.0, low, geometry.width, high)) == sorted(expected * 2)
+
+
+# Below 0.3 um the n-tap no longer fits beside the hold source and moves under it.
+@pytest.mark.parametrize("hold_w", [0.15, 0.6, 1.5])
+def test_hold_devices_match_the_record_and_sit_in_the_upper_window(kit, record, frame, hold_w):
+    sizes = sized(record, hold_w=hold_w)
+    canvas, geometry = draw_write_driver(kit, sizes, frame)
+    low, high = geometry.hold_band
+    band = um_box(0.0, low, geometry.width, high)
+    length = round(to_float(sizes.length, um), 3)
+    assert channels(canvas, band) == [("sg13_lv_pmos", hold_w, length)] * 2
+
+    assert geometry.side_windows[1][0] < geometry.switch_band[0] < low < high < geometry.switch_band[1]
+    gates = (region(canvas, "Activ") & region(canvas, "GatPoly")).inside(band)
+    centres = sorted(polygon.bbox().center().x / 1000 for polygon in gates.each())
+    assert centres[0] < geometry.width / 2 < centres[1]
+    assert centres[0] + centres[1] == pytest.approx(geometry.width)
+
+
+def test_hold_drains_meet_the_bitlines_under_the_strip(drawn, frame):
+    canvas, geometry = drawn
+    low, high = geometry.hold_band
+    metal = region(canvas, frame.bitline_layer)
+    vias = region(canvas, "Via1")
+    for x1, x2 in frame.bitline_boxes.values():
+        bitline = metal.interacting(um_box(x1, geometry.height - 0.01, x2, geometry.height))
+        assert not (vias & bitline & um_box(x1, low, x2, high)).is_empty()
 
 
 def test_nbl_tracks_run_from_the_bottom_edge_into_the_strip(drawn, frame):
@@ -227,17 +259,22 @@ def test_rails_cross_the_cell_and_each_supply_is_one_net(drawn):
 # ----------------------------------------------------------------------
 
 def mirror_differences(canvas, geometry):
-    """Layers whose drawing in the side windows differs from its image about the axis."""
+    """Layers whose drawing in the side windows differs from its image about the axis.
+
+    Wiring may differ inside the crossing window, where the hold gates cross over.
+    """
     width = round(geometry.width * 1000)
     window = kdb.Region()
     for low, high in geometry.side_windows:
         window += um_box(0.0, low, geometry.width, high)
+    wiring_window = window - um_box(*geometry.crossing_window)
     flip = kdb.Trans(kdb.Trans.M90, width, 0)
     differences = []
-    for layer in MIRROR_LAYERS:
-        shapes = region(canvas, layer) & window
-        if not (shapes ^ shapes.transformed(flip)).is_empty():
-            differences.append(layer)
+    for layers, area in ((DEVICE_LAYERS, window), (WIRING_LAYERS, wiring_window)):
+        for layer in layers:
+            shapes = region(canvas, layer) & area
+            if not (shapes ^ shapes.transformed(flip)).is_empty():
+                differences.append(layer)
     return differences
 
 
@@ -247,6 +284,26 @@ def test_sides_are_mirror_images(drawn):
     assert bottom == 0.0 and top == geometry.height
     assert lower_top > 4.0 and top - upper_base > 8.0
     assert mirror_differences(canvas, geometry) == []
+
+
+def test_crossing_window_is_small_and_under_the_hold_devices(drawn):
+    canvas, geometry = drawn
+    x1, y1, x2, y2 = geometry.crossing_window
+    assert x1 < geometry.width / 2 < x2 and x2 - x1 < 1.0
+    assert geometry.switch_band[0] <= (y1 + y2) / 2 and y2 < geometry.hold_band[0]
+    assert y2 - y1 < 1.0
+
+
+@pytest.mark.parametrize("layer, offset, found", [
+    ("Metal3", 0.0,  []),
+    ("Metal3", 0.3,  ["Metal3"]),
+    ("Activ",  0.0,  ["Activ"]),
+])
+def test_crossing_window_excuses_wiring_only(kit, record, frame, layer, offset, found):
+    canvas, geometry = draw_write_driver(kit, record.write_driver, frame)
+    x1, y1, x2, y2 = geometry.crossing_window
+    canvas.box(layer, x2 - 0.2 + offset, y1 + 0.4, x2 + offset, y1 + 0.5)
+    assert mirror_differences(canvas, geometry) == found
 
 
 @pytest.mark.parametrize("window", [0, 1])

@@ -21,6 +21,15 @@ WIRING_LAYERS = ROUTING_LAYERS
 
 MIRROR_PARTNERS = {"BL": "BLB", "BLB": "BL", "Q": "QB", "QB": "Q"}
 
+# Capacitor halves agree in MIM area within this percentage of the smaller.
+HALF_MATCH_PERCENT = 1
+HALVES             = 2
+
+# Conducting stacks, each layer joined to the next
+METAL_STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+               "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+MIM_STACK   = ("MIM", "Vmim", "TopMetal1")
+
 
 class FeatureError(Exception):
     pass
@@ -279,6 +288,136 @@ def mirror_findings(path, cell="bitcell", window=None, kit=None, ports=BITCELL_P
 
 
 # ----------------------------------------------------------------------
+# Boost capacitor halves and dummies
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Plate:
+    box:   db.Box
+    area:  int
+    dummy: bool
+
+
+def _plates(layout, cell, kit, mims):
+    """Each MIM, a dummy when its top plate shares a net with the Metal5 under it."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name in dict.fromkeys(METAL_STACK + MIM_STACK):
+        layers[name] = extractor.make_layer(layout.layer(*kit.layer(name)), name)
+        extractor.connect(layers[name])
+    for stack in (METAL_STACK, MIM_STACK):
+        for first, second in zip(stack, stack[1:]):
+            extractor.connect(layers[first], layers[second])
+    extractor.extract_netlist()
+
+    plates, findings = [], []
+    metal5 = _region(layout, cell, kit.layer("Metal5"))
+    for polygon in mims.each():
+        inside = next(db.Region(polygon).decompose_trapezoids_to_region().each()).bbox().center()
+        box = polygon.bbox()
+        if not db.Region(polygon).not_inside(metal5).is_empty():
+            findings.append(Finding(layer="MIM", kind="plate", detail="MIM not wholly over Metal5",
+                                    location=_microns(layout, box)))
+            continue
+        top = extractor.probe_net(layers["MIM"], inside)
+        bottom = extractor.probe_net(layers["Metal5"], inside)
+        plates.append(Plate(box=box, area=polygon.area(), dummy=top.cluster_id == bottom.cluster_id))
+    return plates, findings
+
+
+def _capacitor_findings(layout, plates):
+    findings = []
+    halves = [plate for plate in plates if not plate.dummy]
+    dummies = [plate for plate in plates if plate.dummy]
+    if len(halves) != HALVES:
+        extent = db.Box()
+        for plate in plates:
+            extent += plate.box
+        findings.append(Finding(layer="MIM", kind="halves",
+                                detail=f"{len(halves)} capacitor halves, {HALVES} expected",
+                                location=_microns(layout, extent)))
+        return findings
+
+    # Equal halves, compared in whole database units
+    small, large = sorted(halves, key=lambda plate: plate.area)
+    if (large.area - small.area) * 100 > HALF_MATCH_PERCENT * small.area:
+        percent = 100 * (large.area - small.area) / small.area
+        findings.append(Finding(
+            layer    = "MIM",
+            kind     = "match",
+            detail   = (f"halves differ by {percent:.2f} % in MIM area "
+                        f"({small.area * layout.dbu ** 2:.4f} and {large.area * layout.dbu ** 2:.4f} um2), "
+                        f"more than {HALF_MATCH_PERCENT} %"),
+            location = _microns(layout, small.box + large.box),
+            area     = Quantity((large.area - small.area) * layout.dbu ** 2, um ** 2),
+        ))
+
+    # Dummies beyond both ends of the halves along the column
+    lowest = min(half.box.center().y for half in halves)
+    highest = max(half.box.center().y for half in halves)
+    span = halves[0].box + halves[1].box
+    for end, beyond in (("below", lambda y: y < lowest), ("above", lambda y: y > highest)):
+        if not any(beyond(dummy.box.center().y) for dummy in dummies):
+            findings.append(Finding(layer="MIM", kind="dummy",
+                                    detail=f"no dummy MIM plate {end} the capacitor halves",
+                                    location=_microns(layout, span)))
+    return findings
+
+
+# ----------------------------------------------------------------------
+# Well and substrate ties
+# ----------------------------------------------------------------------
+
+def _tie_findings(layout, cell, kit, extent):
+    active  = _region(layout, cell, kit.layer("Activ")).merged()
+    implant = _region(layout, cell, kit.layer("pSD")).merged()
+    well    = _region(layout, cell, kit.layer("NWell")).merged()
+    contact = _region(layout, cell, kit.layer("Cont")).merged()
+
+    p_active = active & implant
+    n_active = active - implant
+    findings = []
+
+    # Every n-well with P+ active holds a contacted n-tap
+    taps = (n_active & well).interacting(contact)
+    for polygon in well.overlapping(p_active & well).not_overlapping(taps).each():
+        findings.append(Finding(layer="NWell", kind="tie", detail="n-well holds P+ active but no contacted n-tap",
+                                location=_microns(layout, polygon.bbox())))
+
+    # Every substrate region with N+ active holds a contacted substrate tie
+    substrate = db.Region(extent) - well
+    ties = (p_active - well).interacting(contact)
+    for polygon in substrate.overlapping(n_active - well).not_overlapping(ties).each():
+        findings.append(Finding(layer="Substrate", kind="tie",
+                                detail="substrate region holds N+ active but no contacted substrate tie",
+                                location=_microns(layout, polygon.bbox())))
+    return findings
+
+
+# ----------------------------------------------------------------------
+# Column check
+# ----------------------------------------------------------------------
+
+def column_findings(path, cell="column16", kit=None):
+    """Split boost capacitor with equal halves and end dummies, and the ties of every well and substrate region.
+
+    A MIM whose top plate shares a net with the Metal5 under it is a dummy;
+    the others are the capacitor halves.
+    """
+    kit = kit if kit is not None else load_kit()
+    layout, top = read_cell(path, cell)
+    extent = cell_extent(layout, top, kit)
+    mims = _region(layout, top, kit.layer("MIM")).merged()
+    if mims.is_empty():
+        raise FeatureError(f"{path}: cell {cell} holds no MIM, so there is no capacitor to check")
+
+    plates, findings = _plates(layout, top, kit, mims)
+    findings += _capacitor_findings(layout, plates)
+    findings += _tie_findings(layout, top, kit, extent)
+    return findings
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
@@ -304,7 +443,14 @@ def main(argv=None):
     source.add_argument("--geometry", help="the generator's geometry record holding the window")
     mirror.add_argument("--ports", default=",".join(BITCELL_PORTS),
                         help="labels that must be present, comma separated")
+    column = commands.add_parser("column", help="boost capacitor halves, dummies and ties of a column")
+    column.add_argument("gds", help="layout file")
+    column.add_argument("--cell", default="column16")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "column":
+        title = f"column check  cell {arguments.cell}  in {arguments.gds}"
+        report(title, "column", lambda: column_findings(arguments.gds, arguments.cell))
 
     # Window from the generator
     if arguments.geometry:
@@ -320,14 +466,20 @@ def main(argv=None):
 
     # Check and report
     ports = tuple(port for port in arguments.ports.split(",") if port)
+    window = "none" if arguments.window is None else ", ".join(f"{v:g}" for v in arguments.window)
+    title = f"mirror check  cell {arguments.cell}  in {arguments.gds}  window {window}"
+    report(title, "mirror", lambda: mirror_findings(arguments.gds, arguments.cell, arguments.window, ports=ports))
+
+
+def report(title, command, check):
+    """Runs a check and exits: 0 on a pass, 1 on findings, 2 when it can't run."""
     try:
-        findings = mirror_findings(arguments.gds, arguments.cell, arguments.window, ports=ports)
+        findings = check()
     except (FeatureError, KitError) as error:
-        print(f"mirror: {error}", file=sys.stderr)
+        print(f"{command}: {error}", file=sys.stderr)
         sys.exit(2)
 
-    window = "none" if arguments.window is None else ", ".join(f"{v:g}" for v in arguments.window)
-    print(f"mirror check  cell {arguments.cell}  in {arguments.gds}  window {window}")
+    print(title)
     for finding in findings:
         print(f"  {finding}")
     if findings:

@@ -81,7 +81,9 @@ class WriteDriverGeometry:
     vdd_straps:         tuple
     vss_straps:         tuple
     side_windows:       tuple
+    crossing_window:    tuple
     switch_band:        tuple
+    hold_band:          tuple
     delay_stages:       int
 
 
@@ -96,15 +98,18 @@ class Rules:
     contact_in_active:      float
     contact_in_poly:        float
     contact_to_gate:        float
+    contact_to_active:      float
     poly_width:             float
     poly_space:             float
     endcap:                 float
     poly_to_active:         float
     active_width:           float
     active_space:           float
+    active_area:            float
     well_around_p:          float
     well_to_n:              float
     well_around_tie:        float
+    well_to_ptie:           float
     well_space:             float
     psd_around_gate:        float
     psd_to_gate:            float
@@ -139,15 +144,18 @@ class Rules:
             contact_in_active      = rule("Cnt.c"),
             contact_in_poly        = rule("Cnt.d"),
             contact_to_gate        = rule("Cnt.f"),
+            contact_to_active      = rule("Cnt.e"),
             poly_width             = rule("Gat.a"),
             poly_space             = rule("Gat.b"),
             endcap                 = rule("Gat.c"),
             poly_to_active         = rule("Gat.d"),
             active_width           = rule("Act.a"),
             active_space           = rule("Act.b"),
+            active_area            = to_float(kit.rule("Act.d"), um ** 2),
             well_around_p          = rule("NW.c"),
             well_to_n              = rule("NW.d"),
             well_around_tie        = rule("NW.e"),
+            well_to_ptie           = rule("NW.f"),
             well_space             = rule("NW.b"),
             psd_around_gate        = rule("pSD.i"),
             psd_to_gate            = rule("pSD.j"),
@@ -1062,18 +1070,21 @@ class Router:
 
 
 # ----------------------------------------------------------------------
-# Switch row: bitline, pull-down, NBL node and switch under the top edge
+# Switch row: pull-down strip and hold device under the top edge
 # ----------------------------------------------------------------------
 
 @dataclass
 class SwitchRow:
-    """The strip and its gate pads; drawn with the top edge at y = 0, turned over by placed()."""
+    """The strip, its gate pads and the hold device; drawn with the top edge at y = 0, turned over by placed()."""
     sheet:          Sheet
     node_x:         float
     stack_row:      float
+    supply_row:     float
+    gate_row:       float
     rows:           tuple
     rail:           float
     bitline_bottom: float
+    hold_band:      tuple
     pins:           dict
     fixed:          list
 
@@ -1083,8 +1094,9 @@ class SwitchRow:
         sheet.shapes = [(layer, x1, turn(y2), x2, turn(y1)) for layer, x1, y1, x2, y2 in self.sheet.shapes]
         pins = {net: [c.placed(turn) for c in candidates] for net, candidates in self.pins.items()}
         fixed = [(layer, net, (x1, turn(y2), x2, turn(y1))) for layer, net, (x1, y1, x2, y2) in self.fixed]
-        return SwitchRow(sheet, self.node_x, turn(self.stack_row), tuple(sorted(turn(y) for y in self.rows)),
-                         turn(self.rail), turn(self.bitline_bottom), pins, fixed)
+        return SwitchRow(sheet, self.node_x, turn(self.stack_row), turn(self.supply_row), turn(self.gate_row),
+                         tuple(sorted(turn(y) for y in self.rows)), turn(self.rail), turn(self.bitline_bottom),
+                         tuple(sorted(turn(y) for y in self.hold_band)), pins, fixed)
 
 
 def track_landing(rules, sheet, frame, net, via_x, row):
@@ -1101,16 +1113,39 @@ def track_landing(rules, sheet, frame, net, via_x, row):
     return [(layer, net, box) for box in boxes]
 
 
-def draw_switch_row(rules, frame, edge, columns, pulldown_w, switch_w, length):
-    """BL, XPDT, NBLT, XSWT and VSS on one strip with the gates contacted below it; left half."""
+def gate_pad(rules, sheet, gate, row, via_column, poly_column):
+    """A gate's contact on its row and the Metal1 out to a Via1 on via_column; returns the Metal1's x extent."""
+    gate_x, gate_y = rules.gate_pad
+    half_poly = rules.poly_pad / 2
+    via_half = rules.via1_pad[0] / 2
+    sheet.box("GatPoly", min(gate.x - gate.length / 2, poly_column - half_poly), row - half_poly,
+              max(gate.x + gate.length / 2, poly_column + half_poly), row + half_poly)
+    sheet.square("Cont", poly_column, row, rules.contact)
+    sheet.box("Metal1", min(via_column - via_half, poly_column - gate_x / 2), row - gate_y / 2,
+              max(via_column + via_half, poly_column + gate_x / 2), row + gate_y / 2)
+    return (min(via_column - via_half, poly_column - gate_x / 2), max(via_column + via_half, poly_column + gate_x / 2))
+
+
+def draw_switch_row(rules, frame, edge, columns, size):
+    """BL, XPDT, NBLT, XSWT and VSS on one strip, the gates contacted on one row below it, and
+    XHOLDC under that row in a well of its own, above the VSS rail; left half."""
     sheet = Sheet()
     axis = frame.pitch / 2
     half_region = rules.contact_region / 2
+    length = size["length"]
     bottom = snap(rules.poly_space / 2 + rules.endcap)
+    bar = rules.contact / 2
+    via_x, via_y = rules.via1_pad
+    pad_x, pad_y = rules.pad
+    gate_x, gate_y = rules.gate_pad
+    half_poly = rules.poly_pad / 2
+
+    # Metal1 edge beside the VSS line on the axis
+    inner = axis - bar - rules.metal1_space
 
     # Strip and contacts
-    items = [Term("BL"), Gate("SELT", length, pulldown_w), Term("NBLT"),
-             Gate("SWT", length, switch_w), Term("VSS")]
+    items = [Term("BL"), Gate("SELT", length, size["pulldown_w"]), Term("NBLT"),
+             Gate("SWT", length, size["switch_w"]), Term("VSS")]
     terminal_heights(rules, items)
     lay_out(rules, [items], rules.active_space / 2 + half_region)
     bitline, pulldown, node, switch, source = items
@@ -1120,8 +1155,6 @@ def draw_switch_row(rules, frame, edge, columns, pulldown_w, switch_w, length):
     for term in (bitline, node, source):
         contact_column(sheet, rules, term, bottom)
     strip_top = bottom + max(term.height for term in (bitline, node, source))
-    via_x, via_y = rules.via1_pad
-    pad_x, pad_y = rules.pad
 
     # NBL node stack
     stack_row = snap(node.contacts[0] + rules.metal1_endcap + rules.contact / 2)
@@ -1138,7 +1171,7 @@ def draw_switch_row(rules, frame, edge, columns, pulldown_w, switch_w, length):
     sheet.box("Metal2", *landing)
     fixed = [("Metal2", "NBLT", landing)]
 
-    # Bitline strap, vias and the bitline from the edge to the last via
+    # Bitline strap and vias on the pull-down drain
     bitline_x = sum(frame.bitline_boxes["BL"]) / 2
     strap_left, strap_right = bitline_x - via_x / 2, bitline.x + rules.contact / 2
     low, high = bitline.contacts
@@ -1148,55 +1181,147 @@ def draw_switch_row(rules, frame, edge, columns, pulldown_w, switch_w, length):
     vias = [low + via_y / 2 + k * via_pitch for k in range(int((high - low - via_y) / via_pitch + EPSILON) + 1)]
     for y in vias:
         sheet.square("Via1", bitline_x, y, rules.via1)
+
+    # ------------------------------------------------------------------
+    # Gate pads of the strip, on one row
+    # ------------------------------------------------------------------
+
+    # The outer track lies too near the cell edge for a poly pad, so the
+    # pull-down's contact sits half a poly space in, and its Via1 moves to the
+    # first track clear of the bitline, which runs on down to the hold drain.
+    pad_row = snap(max(strip_top - rules.bar_inset + rules.metal1_space + gate_y / 2,
+                       strip_top + rules.poly_to_active + half_poly,
+                       stack_row + landing_half + rules.metal_space + pad_y / 2,
+                       stack_row + rules.row_pitch))
+    outer_contact = snap(max(edge, rules.poly_space / 2 + half_poly))
+    for gate in (pulldown, switch):
+        sheet.box("GatPoly", gate.x - gate.length / 2, bottom - rules.endcap,
+                  gate.x + gate.length / 2, pad_row + half_poly)
+    _, pulldown_right = gate_pad(rules, sheet, pulldown, pad_row, columns[0], outer_contact)
+    switch_contact = snap(max(switch.x, pulldown_right + rules.metal1_space + gate_x / 2))
+    switch_left, _ = gate_pad(rules, sheet, switch, pad_row, columns[1], switch_contact)
+    poly_gap = (min(switch.x - length / 2, switch_contact - half_poly)
+                - max(pulldown.x + length / 2, outer_contact + half_poly))
+    if switch_left < pulldown_right + rules.metal1_space - EPSILON or poly_gap < rules.poly_space - EPSILON:
+        raise ValueError("the pull-down and switch gate pads don't fit side by side in half the column")
+
+    # Switch source to the shared VSS line on the axis
+    top = source.contacts[1]
+    sheet.box("Metal1", source.x - bar, top - rules.metal1_width, axis + bar, top)
+
+    # ------------------------------------------------------------------
+    # Hold device
+    # ------------------------------------------------------------------
+
+    # Hold strip, a well enclosure in from the cell edge
+    hold = [Term("BL"), Gate("SELC_N", length, size["hold_w"]), Term("VDD")]
+    terminal_heights(rules, hold)
+    lay_out(rules, [hold], rules.well_around_p + half_region)
+    drain, hold_gate, supply = hold
+    active_right = supply.x + half_region
+    if active_right > axis - rules.active_space / 2 + EPSILON:
+        raise ValueError("the hold device is wider than half the column")
+    hold_top = snap(max(strip_top + rules.well_to_n + rules.well_around_p,
+                        strip_top + rules.psd_to_gate + rules.psd_around_gate,
+                        pad_row + half_poly + rules.poly_space + rules.endcap,
+                        pad_row + gate_y / 2 + rules.metal1_space + rules.bar_inset))
+    hold_bottom = snap(hold_top + max(drain.height, supply.height))
+    draw_strip(sheet, rules, hold, hold_top)
+    for term in (drain, supply):
+        contact_column(sheet, rules, term, hold_top)
+    psd_right = active_right + rules.psd_around_p
+    psd_bottom = snap(max(hold_top + size["hold_w"] + rules.psd_around_gate, hold_bottom + rules.psd_around_p))
+
+    # The n-tap sits beside the source where its contact clears the VSS
+    # line, and under the source, past the implant, where it does not.
+    tap_x = snap(active_right + max(rules.active_space, rules.psd_around_p + rules.psd_to_ntie) + half_region)
+    if tap_x + bar <= inner + EPSILON:
+        tap_top = hold_top
+    else:
+        tap_x = snap(max(supply.x, hold_gate.x + length / 2 + rules.poly_to_active + half_region))
+        tap_top = snap(max(psd_bottom + rules.psd_to_ntie, hold_bottom + rules.active_space))
+    tap_bottom = tap_top + rules.up(max(rules.contact_region, rules.active_area / rules.contact_region))
+    supply_row = snap((tap_top + tap_bottom) / 2)
+    sheet.box("Activ", tap_x - half_region, tap_top, tap_x + half_region, tap_bottom)
+    sheet.square("Cont", tap_x, supply_row, rules.contact)
+
+    # Source and n-tap to the VDD stack
+    via_column = columns[-1]
+    supply_right = max(via_column + via_x / 2, tap_x + bar)
+    if supply_right > inner + EPSILON:
+        raise ValueError("the hold device and its n-tap are wider than half the column")
+    sheet.box("Metal1", supply.x - bar, supply_row - via_y / 2, supply_right, supply_row + via_y / 2)
+    sheet.box("Metal1", supply.x - bar, min(supply.contacts[0], supply_row - via_y / 2),
+              supply.x + bar, max(supply.contacts[1], supply_row + via_y / 2))
+    sheet.square("Via1", via_column, supply_row, rules.via1)
+    sheet.square("Via2", via_column, supply_row, rules.via)
+    sheet.square("Via3", via_column, supply_row, rules.via)
+
+    # The stack's landings run along the row to meet their mirror image on
+    # the axis, which leaves the inner track free above and below them.
+    stack = (via_column - pad_x / 2, supply_row - pad_y / 2,
+             max(axis, via_column - pad_x / 2 + rules.up(rules.metal_area / pad_y)), supply_row + pad_y / 2)
+    for layer in ("Metal2", "Metal3"):
+        sheet.box(layer, *stack)
+        fixed.append((layer, "VDD", stack))
+    sheet.box("Metal4", via_column - pad_x / 2, supply_row - pad_y / 2, axis + rules.metal_width / 2,
+              supply_row + pad_y / 2)
+
+    # Drain to the bitline
+    strap_top = snap(hold_top + rules.bar_inset)
+    hold_via = strap_top + via_y / 2
+    sheet.box("Metal1", strap_left, strap_top, drain.x + bar, strap_top + via_y)
+    sheet.box("Metal1", drain.x - bar, strap_top, drain.x + bar, drain.contacts[1])
+    sheet.square("Via1", bitline_x, hold_via, rules.via1)
     left, right = frame.bitline_boxes["BL"]
-    bitline_box = (left, 0.0, right, snap(vias[-1] + pad_y / 2))
+    bitline_box = (left, 0.0, right, snap(hold_via + pad_y / 2))
     sheet.box(frame.bitline_layer, *bitline_box)
     fixed.append((frame.bitline_layer, "BL", bitline_box))
 
-    # Gate pads beside the strip: the pull-down's on the outer track and the
-    # switch's on the track nearest its gate, so that SELT and SWT leave the
-    # strip side by side without crossing
-    gate_x, gate_y = rules.gate_pad
-    half_poly = rules.poly_pad / 2
-    switch_column = min(columns, key=lambda x: abs(x - switch.x))
-    first_row = snap(max(strip_top - rules.bar_inset + rules.metal1_space + gate_y / 2,
-                         strip_top + rules.poly_to_active + half_poly,
-                         stack_row + landing_half + rules.metal_space + pad_y / 2,
-                         stack_row + rules.row_pitch))
-    second_row = snap(first_row + rules.row_pitch)
-    rail = snap(max(second_row + rules.row_pitch,
-                    second_row + gate_y / 2 + rules.metal1_space + RAIL_WIDTH / 2,
-                    second_row + half_poly + rules.poly_to_active + rules.tie_half))
+    # Hold gate pad under the device
+    hold_contact = snap(min(via_column, inner - gate_x / 2))
+    pad_left = min(via_column - via_x / 2, hold_contact - gate_x / 2)
+    gate_row = max(hold_bottom + rules.poly_to_active + half_poly,
+                   tap_bottom + rules.poly_to_active + half_poly,
+                   tap_bottom + rules.contact_to_active + rules.contact / 2,
+                   supply_row + via_y / 2 + rules.metal1_space + gate_y / 2,
+                   supply_row + rules.row_pitch)
+    if pad_left < supply.x + bar + rules.metal1_space - EPSILON:
+        gate_row = max(gate_row, hold_bottom - rules.bar_inset + rules.metal1_space + gate_y / 2)
+    gate_row = snap(gate_row)
+    if hold_contact + half_poly > axis - rules.poly_space / 2 + EPSILON:
+        raise ValueError("the hold gate pad does not fit beside the axis")
+    sheet.box("GatPoly", hold_gate.x - length / 2, hold_top - rules.endcap,
+              hold_gate.x + length / 2, gate_row + half_poly)
+    gate_pad(rules, sheet, hold_gate, gate_row, via_column, hold_contact)
+    sheet.square("Via1", via_column, gate_row, rules.via1)
+    gate_landing = (via_column - pad_x / 2, gate_row - pad_y / 2, via_column + pad_x / 2, gate_row + pad_y / 2)
+    sheet.box("Metal2", *gate_landing)
+    fixed.append(("Metal2", "SELC_N", gate_landing))
 
-    # The outer track lies too near the cell edge for a poly pad, so that
-    # contact sits half a poly space in and its Metal1 reaches the Via1.
-    outer_contact = snap(max(edge, rules.poly_space / 2 + half_poly))
-    via_half = rules.via1_pad[0] / 2
-    for gate, row, via_column, poly_column in ((pulldown, first_row, edge, outer_contact),
-                                               (switch, second_row, switch_column, switch_column)):
-        sheet.box("GatPoly", gate.x - gate.length / 2, bottom - rules.endcap,
-                  gate.x + gate.length / 2, row + half_poly)
-        sheet.box("GatPoly", min(gate.x - gate.length / 2, poly_column - half_poly), row - half_poly,
-                  max(gate.x + gate.length / 2, poly_column + half_poly), row + half_poly)
-        sheet.square("Cont", poly_column, row, rules.contact)
-        sheet.box("Metal1", min(via_column - via_half, poly_column - gate_x / 2), row - gate_y / 2,
-                  max(via_column + via_half, poly_column + gate_x / 2), row + gate_y / 2)
+    # Well and implant
+    well_bottom = snap(max(hold_bottom + rules.well_around_p, tap_bottom + rules.well_around_tie))
+    sheet.box("NWell", 0.0, hold_top - rules.well_around_p, axis, well_bottom)
+    sheet.box("pSD", 0.0, hold_top - rules.psd_around_gate, psd_right, psd_bottom)
 
-    # Switch source to the rail, stepping out past the switch gate pad
-    bar = rules.contact / 2
-    source_x = snap(max(source.x, switch_column + gate_x / 2 + rules.metal1_space + bar))
-    if source_x + bar > axis - rules.metal1_space / 2 + EPSILON:
-        raise ValueError("the switch source can't pass its gate pad inside half the column")
-    top = source.contacts[1]
-    sheet.box("Metal1", source.x - bar, top - rules.metal1_width, source_x + bar, top)
-    sheet.box("Metal1", source_x - bar, top - rules.metal1_width, source_x + bar, rail)
+    # VSS rail and the line down to it
+    rail = snap(max(gate_row + rules.row_pitch,
+                    gate_row + gate_y / 2 + rules.metal1_space + RAIL_WIDTH / 2,
+                    gate_row + half_poly + rules.poly_to_active + rules.tie_half,
+                    gate_row + rules.contact / 2 + rules.contact_to_active + rules.tie_half,
+                    well_bottom + rules.well_to_ptie + rules.tie_half,
+                    psd_bottom + rules.psd_space + rules.psd_around_ptie + rules.tie_half))
+    sheet.box("Metal1", axis - bar, top - rules.metal1_width, axis + bar, rail)
 
+    # SELT_N comes up the inner track on Metal3 to the rail, where the
+    # crossing to the hold gate on the other half starts.
     pins = {
-        "SELT": [Candidate(edge, first_row)],
-        "SWT":  [Candidate(switch_column, second_row)],
+        "SELT":   [Candidate(columns[0], pad_row)],
+        "SWT":    [Candidate(columns[1], pad_row)],
+        "SELT_N": [Candidate(via_column, rail, METAL3, via1=False, edge=False)],
     }
-    return SwitchRow(sheet, node.x, stack_row, (stack_row, first_row, second_row), rail, bitline_box[3],
-                     pins, fixed)
+    return SwitchRow(sheet, node.x, stack_row, supply_row, gate_row, (stack_row, pad_row, supply_row, gate_row),
+                     rail, bitline_box[3], (hold_top, hold_bottom), pins, fixed)
 
 
 # ----------------------------------------------------------------------
@@ -1260,6 +1385,7 @@ def check_sizes(rules, sizes):
         "logic_pmos_w":  sizes.logic_pmos_w,
         "pulldown_w":    sizes.pulldown_w,
         "switch_w":      sizes.switch_w,
+        "hold_w":        sizes.hold_w,
         "driver_nmos_w": sizes.driver_nmos_w,
         "driver_pmos_w": sizes.driver_pmos_w,
         "delay_l":       sizes.delay_l,
@@ -1476,7 +1602,7 @@ def draw_placed(kit, sizes, frame, name, layout):
     channel = [snap(shared_top + k * rules.row_pitch) for k in range(1, CHANNEL_ROWS + 1)]
     upper_base = snap(channel[-1] + rules.row_pitch)
     strip_rail = stack_bands(rules, upper, upper_base)
-    switch = draw_switch_row(rules, frame, edge, columns, size["pulldown_w"], size["switch_w"], size["length"])
+    switch = draw_switch_row(rules, frame, edge, columns, size)
     height = snap(strip_rail + switch.rail)
     strip = switch.placed(height)
     windows = ((0.0, lower_top), (upper_base, height))
@@ -1517,13 +1643,43 @@ def draw_placed(kit, sizes, frame, name, layout):
     fixed += track_landing(rules, side_sheet, frame, "BOOSTT", boost_x, boost_row)
 
     # ------------------------------------------------------------------
+    # Hold gates, crossed between the rail and the gate row
+    # ------------------------------------------------------------------
+
+    # The hold device on BL takes SELC_N from the right half and the one on
+    # BLB takes SELT_N from the left, so the two nets cross here, SELT_N on
+    # Metal3 and SELC_N on Metal2. This is the one place where the wiring of
+    # the halves differs.
+    # The right gate landing grows towards the axis for its area.
+    left_x, right_x = columns[-1], mirror(columns[-1])
+    low, high = strip.rail, strip.gate_row
+    gate_left = right_x + pad_x / 2 - rules.up(rules.metal_area / pad_y)
+    if gate_left < left_x + pad_x / 2 + rules.metal_space - EPSILON:
+        raise ValueError("the hold gate landings don't fit between the inner tracks")
+    crossed = Sheet()
+    crossed.box("Metal3", left_x - pad_x / 2, low - pad_y / 2, left_x + pad_x / 2, high + pad_y / 2)
+    crossed.box("Metal3", right_x - pad_x / 2, low - pad_y / 2, right_x + pad_x / 2, low + pad_y / 2)
+    crossing = [
+        ("Metal3", "SELT_N", (left_x - pad_x / 2, high - pad_y / 2, right_x + pad_x / 2, high + pad_y / 2)),
+        ("Metal2", "SELT_N", (gate_left,          high - pad_y / 2, right_x + pad_x / 2, high + pad_y / 2)),
+        ("Metal2", "SELC_N", (left_x - pad_x / 2, low - pad_y / 2,  right_x + pad_x / 2, low + pad_y / 2)),
+        ("Metal2", "SELC_N", (left_x - pad_x / 2, low - pad_y / 2,  left_x + pad_x / 2,  high + pad_y / 2)),
+    ]
+    for layer, _, box in crossing:
+        crossed.box(layer, *box)
+    for y in (low, high):
+        crossed.square("Via2", right_x, y, rules.via)
+    crossing_window = (snap(left_x - pad_x / 2), snap(low - pad_y / 2), snap(right_x + pad_x / 2),
+                       snap(high + pad_y / 2))
+
+    # ------------------------------------------------------------------
     # SWT between the windows, on Metal4
     # ------------------------------------------------------------------
 
     # The run keeps a metal space from the VDD stubs that leave the inner
     # track for the axis, and its Via3 steps out to where the Metal3 landing
-    # clears the NBL track. Each half of the run ends on whichever row of its
-    # window the router picks.
+    # clears the NBL track. The lower half of the run ends on whichever row
+    # of its window the router picks.
     run_x = snap(columns[-1] - pad_x / 2 - rules.metal_space - half_wire)
     via_x = snap(frame.boost_tracks["NBLT"] + half_track + rules.metal_space + pad_x / 2)
     meeting = snap((lower_top + upper_base) / 2)
@@ -1538,8 +1694,24 @@ def draw_placed(kit, sizes, frame, name, layout):
 
     crossing_ends = {
         "SWT_LOW": [crossing_end(y) for plan in lower for y in plan.rows() if y > boost_row + EPSILON],
-        "SWT":     [crossing_end(y) for plan in upper for y in plan.rows()],
     }
+
+    # The upper half runs on beside the NBL track to the switch gate's pad,
+    # because SELT_N holds the inner track of the upper window on its way to
+    # the crossing and the run could not reach that track there.
+    switch_pad = strip.pins["SWT"][0]
+    top_y = switch_pad.y
+    side_sheet.box("Metal4", run_x - half_wire, meeting - half_wire, run_x + half_wire, top_y + half_wire)
+    side_sheet.box("Metal4", run_x - half_wire, top_y - half_wire, via_x + pad_y / 2, top_y + half_wire)
+    side_sheet.square("Via3", via_x, top_y, rules.via)
+    side_sheet.square("Via2", via_x, top_y, rules.via)
+    run_top = [("Metal3", "SWT", (via_x - pad_x / 2, top_y - pad_y / 2, via_x + pad_x / 2,
+                                  top_y - pad_y / 2 + rules.landing)),
+               ("Metal2", "SWT", (switch_pad.x - pad_x / 2, top_y - pad_y / 2, via_x + pad_x / 2,
+                                  top_y + pad_y / 2))]
+    for layer, _, box in run_top:
+        side_sheet.box(layer, *box)
+    fixed += run_top
 
     # ------------------------------------------------------------------
     # Input pins on Metal2 from the left edge, under the NBL track
@@ -1572,9 +1744,11 @@ def draw_placed(kit, sizes, frame, name, layout):
 
     # Keep-out around the fixed tracks and stacks
     stack = router.row(strip.stack_row)
-    fixed += [(layer, MIRRORED_NETS[net], (mirror(x2), y1, mirror(x1), y2)) for layer, net, (x1, y1, x2, y2) in fixed]
+    fixed += [(layer, MIRRORED_NETS.get(net, net), (mirror(x2), y1, mirror(x1), y2))
+              for layer, net, (x1, y1, x2, y2) in fixed]
+    fixed += crossing
     boost_end = Candidate(boost_x, boost_row, METAL3, via1=False, edge=False)
-    own = {router.node(boost_end.x, boost_end.y, boost_end.layer)}
+    own = {router.node(boost_end.x, boost_end.y, boost_end.layer), router.node(switch_pad.x, switch_pad.y, METAL2)}
     own |= {router.mirror(node) for node in own}
     for column, x in enumerate(all_columns):
         for row, y in enumerate(router.rows):
@@ -1665,9 +1839,12 @@ def draw_placed(kit, sizes, frame, name, layout):
     # Supply straps and drops
     # ------------------------------------------------------------------
 
-    for x in straps["VSS"] + straps["VDD"]:
-        routed.box("Metal4", x - strap_width / 2, rails[0][0] - pad_y / 2,
-                   x + strap_width / 2, rails[-1][0] + pad_y / 2)
+    # VDD strap up to the hold stacks
+    strap_tops = {"VSS": rails[-1][0], "VDD": max(rails[-1][0], strip.supply_row)}
+    for net in ("VSS", "VDD"):
+        for x in straps[net]:
+            routed.box("Metal4", x - strap_width / 2, rails[0][0] - pad_y / 2,
+                       x + strap_width / 2, strap_tops[net] + pad_y / 2)
     for drop in drops:
         chosen, direction = drop.chosen
         near = drop.row - direction * pad_y / 2
@@ -1691,6 +1868,7 @@ def draw_placed(kit, sizes, frame, name, layout):
     common.draw(canvas)
     side_sheet.draw(canvas, mirror_width=width)
     shared_sheet.draw(canvas)
+    crossed.draw(canvas)
     routed.draw(canvas)
     canvas.merge()
 
@@ -1725,7 +1903,9 @@ def draw_placed(kit, sizes, frame, name, layout):
         vdd_straps        = straps["VDD"],
         vss_straps        = straps["VSS"],
         side_windows      = windows,
+        crossing_window   = crossing_window,
         switch_band       = (strip.rail, height),
+        hold_band         = strip.hold_band,
         delay_stages      = sizes.delay_stages,
     )
     return canvas, geometry

@@ -130,6 +130,7 @@ def header(run):
         f".lib cornerMOSlv.lib mos_{run.process}{section}",
         f".lib cornerCAP.lib cap_{run.cap}{section}",
         f".option seed={run.seed if run.seed is not None else 1}",
+        ".option num_threads=1",
         f".temp {run.temp:g}",
         f".param vdd={run.vdd:.10g}",
     ]

@@ -1,0 +1,202 @@
+* write   assisted write of both data values into row 15 of column16
+* ======================================================================
+* write.sp   assisted write of both data values
+* ======================================================================
+
+* ----------------------------------------------------------------------
+* Standalone models and cells
+* ----------------------------------------------------------------------
+* Sign-off and the project's runner drop these lines, supply their own
+* models and cells, and set vdd.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../build/column16/bitcell.spice
+.include ../build/column16/precharge.spice
+.include ../build/column16/write_driver.spice
+.include ../build/column16/boost_cap.spice
+.include ../build/column16/column16.spice
+
+* ----------------------------------------------------------------------
+* Write timing
+* ----------------------------------------------------------------------
+* Every time is taken between 50 % points. The word line may rise at any
+* time from WE to t_wl_late after it, and t_wl_late keeps the word line
+* up before boost_en even at ff and 1.32 V, where the chain is fastest.
+* PRE_N falls once boost_en has fallen at every corner. This bench raises
+* the word line with WE, where the boost arrives latest within the
+* word-line pulse.
+
+.param t_edge     = 50p
+.param t_force    = 30p
+.param t_pre      = 75p
+.param t_we       = 150p
+.param t_wl       = 0
+.param t_wl_late  = 300p
+.param t_wl_pulse = 1.5n
+.param t_we_hold  = 100p
+.param t_pre_hold = 1n
+.param t_settle   = 200p
+
+.param t_we_fall  = {t_we + t_wl_late + t_wl_pulse + t_we_hold}
+.param t_pre_fall = {t_we_fall + t_pre_hold}
+
+* The run ends t_settle after the word line falls. The cell is cut off from
+* its bitlines by then, so the end of WE and the precharge that follow
+* can't change its value and are left out to save CPU time.
+.param t_stop     = {t_we + t_wl + t_wl_pulse + t_settle}
+
+* ----------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------
+* DATA selects the written value (0 or 1) and is altered between the
+* transients, so DIN follows it at the supply's level.
+
+* supplies
+vdd      VDD     0 {vdd}
+vss      VSS     0 0
+vwloff   WLOFF   0 0
+
+* data
+vdata    DATA    0 dc 0
+bdin     DIN     0 v = v(DATA) * v(VDD)
+
+* write cycle
+vpre     PRE_N   0 pulse(0 {vdd} {t_pre - t_edge/2} {t_edge} {t_edge} {t_pre_fall - t_pre - t_edge} {2*t_stop})
+vwe      WE      0 pulse(0 {vdd} {t_we - t_edge/2} {t_edge} {t_edge} {t_we_fall - t_we - t_edge} {2*t_stop})
+vcsel    CSEL    0 pulse(0 {vdd} {t_we - t_edge/2} {t_edge} {t_edge} {t_we_fall - t_we - t_edge} {2*t_stop})
+vwl15    WL15    0 pulse(0 {vdd} {t_we + t_wl - t_edge/2} {t_edge} {t_edge} {t_wl_pulse - t_edge} {2*t_stop})
+
+* ----------------------------------------------------------------------
+* Column
+* ----------------------------------------------------------------------
+
+xdut BL BLB WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WL15
++ PRE_N WE CSEL DIN VDD VSS column16
+
+* ----------------------------------------------------------------------
+* Cell forcing
+* ----------------------------------------------------------------------
+* Initial conditions can't change between the transients of one run, so
+* switches tie every row's Q to QSET and its QB to DIN until t_force. Each
+* row thus starts with Q opposite to DIN. Row 15 is written against its
+* value, and rows 0 to 14 hold the value that the negative bitline
+* attacks.
+
+* forcing level and window
+bqset    QSET    0 v = v(VDD) - v(DIN)
+vforce   FORCE   0 pulse(1 0 {t_force} {t_edge/5} {t_edge/5} {2*t_stop} {4*t_stop})
+.model forcing sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+* row switches
+sq0    xdut.q0    QSET FORCE 0 forcing
+sqb0   xdut.qb0   DIN  FORCE 0 forcing
+sq1    xdut.q1    QSET FORCE 0 forcing
+sqb1   xdut.qb1   DIN  FORCE 0 forcing
+sq2    xdut.q2    QSET FORCE 0 forcing
+sqb2   xdut.qb2   DIN  FORCE 0 forcing
+sq3    xdut.q3    QSET FORCE 0 forcing
+sqb3   xdut.qb3   DIN  FORCE 0 forcing
+sq4    xdut.q4    QSET FORCE 0 forcing
+sqb4   xdut.qb4   DIN  FORCE 0 forcing
+sq5    xdut.q5    QSET FORCE 0 forcing
+sqb5   xdut.qb5   DIN  FORCE 0 forcing
+sq6    xdut.q6    QSET FORCE 0 forcing
+sqb6   xdut.qb6   DIN  FORCE 0 forcing
+sq7    xdut.q7    QSET FORCE 0 forcing
+sqb7   xdut.qb7   DIN  FORCE 0 forcing
+sq8    xdut.q8    QSET FORCE 0 forcing
+sqb8   xdut.qb8   DIN  FORCE 0 forcing
+sq9    xdut.q9    QSET FORCE 0 forcing
+sqb9   xdut.qb9   DIN  FORCE 0 forcing
+sq10   xdut.q10   QSET FORCE 0 forcing
+sqb10  xdut.qb10  DIN  FORCE 0 forcing
+sq11   xdut.q11   QSET FORCE 0 forcing
+sqb11  xdut.qb11  DIN  FORCE 0 forcing
+sq12   xdut.q12   QSET FORCE 0 forcing
+sqb12  xdut.qb12  DIN  FORCE 0 forcing
+sq13   xdut.q13   QSET FORCE 0 forcing
+sqb13  xdut.qb13  DIN  FORCE 0 forcing
+sq14   xdut.q14   QSET FORCE 0 forcing
+sqb14  xdut.qb14  DIN  FORCE 0 forcing
+sq15   xdut.q15   QSET FORCE 0 forcing
+sqb15  xdut.qb15  DIN  FORCE 0 forcing
+
+* ----------------------------------------------------------------------
+* Transient and figures
+* ----------------------------------------------------------------------
+
+.tran 20p {t_stop} 0 20p
+
+.control
+* ngspice starts two OpenMP threads unless told otherwise, whatever
+* OMP_NUM_THREADS says, so the run asks for one.
+set num_threads = 1
+
+set data  = ( 0 1 )
+set sides = ( t c )
+
+foreach k 1 2
+  alter vdata dc = $data[$k]
+  run
+
+  * word line and crossing
+  let supply = v(vdd)[0]
+  let half   = supply / 2
+  meas tran wl_rise_$sides[$k] when v(wl15)=$&half rise=1
+  meas tran wl_fall_$sides[$k] when v(wl15)=$&half fall=1
+  let tcross_$sides[$k] = -1
+  meas tran tcross_$sides[$k] when v(xdut.q15)=v(xdut.qb15) cross=last
+  let wl_rise = wl_rise_$sides[$k]
+  let wl_fall = wl_fall_$sides[$k]
+  let tcross  = tcross_$sides[$k]
+
+  * row 15 split, positive when it holds DIN
+  let last   = length(time) - 1
+  let signed = (2 * $data[$k] - 1) * (v(xdut.q15) - v(xdut.qb15))
+  let split  = signed[last]
+  meas tran split_low_$sides[$k] min signed from=$&wl_fall
+  let split_low = split_low_$sides[$k]
+
+  * A write that never crosses prints the time from the word line to the
+  * end of the run, a lower bound of its delay.
+  if tcross < 0
+    let delay = time[last] - wl_rise
+  else
+    let delay = tcross - wl_rise
+  end
+
+  * failure of this write
+  let failed = 0
+  if tcross < 0
+    let failed = 1
+  end
+  if tcross > wl_fall
+    let failed = 1
+  end
+  if split < 0.8 * supply
+    let failed = 1
+  end
+
+  * figures of this write
+  let delay_ns = delay * 1e9
+  let split_mv = split_low * 1e3
+  echo "delay_ns = $&delay_ns"
+  echo "delay_$sides[$k]_ns = $&delay_ns"
+  echo "split_$sides[$k]_mv = $&split_mv"
+  echo "failures_$sides[$k] = $&failed"
+  set failed_$sides[$k] = "$&failed"
+  set split_$sides[$k]  = "$&split_mv"
+end
+
+* both writes
+let failures     = $failed_t + $failed_c
+let min_split_mv = $split_t
+if $split_c < min_split_mv
+  let min_split_mv = $split_c
+end
+echo "failures = $&failures"
+echo "min_split_mv = $&min_split_mv"
+.endc
+
+.end

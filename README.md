@@ -76,7 +76,7 @@ The rows measured after extraction, at the starting sizes of the record, are lis
 | write_delay | at most 1.5 ns | no crossing within the pulse | ss_m40, ss_125 | missed |
 | disturb | 0 flips | 0 flips, min_hold_mv 748.8 at 0.9 V and 1083 at 1.32 V | all twelve | met |
 
-One column run on the extracted netlist at ss_m40, measured through the project's runner on one core, takes 3.0 s of CPU for write, 7.2 s for nbl and 7.2 s for disturb, with 45 MB of memory. About 1 s of each is ngspice expanding the kit's device subcircuits before it simulates, so the planned 1 s a run can't hold. The whole sign-off took 26 minutes on eight cores.
+One column run on the extracted netlist at ss_m40, sample 1, measured through the project's runner on one otherwise idle core, takes 1.7 s of CPU for write, 4.1 s for nbl and 3.2 s for disturb, with 45 MB of memory. About 1 s of each is ngspice expanding the kit's device subcircuits before it simulates, so the planned 1 s a run can't hold. The whole sign-off holds 2172 simulation runs and took 24 minutes in a CI run on eight cores.
 
 ## 2 Tools
 

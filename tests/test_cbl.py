@@ -503,7 +503,7 @@ def test_garbled_area_coefficient_fails(copied_kit):
 
 def test_missing_sidewall_fails(copied_kit):
     spoil(copied_kit, "defaultsidewall    allm2 metal2", "sidewallgone       allm2 metal2")
-    with pytest.raises(SizingError, match="0 nominal defaultsidewall entries for Metal2"):
+    with pytest.raises(SizingError, match="Metal2 has a defaultperimeter entry but no defaultareacap or defaultsidewall entry"):
         wire_coefficients(copied_kit)
 
 

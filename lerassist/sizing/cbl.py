@@ -114,19 +114,6 @@ def _number(where, text):
     return value
 
 
-def _layer_type(sections, layer, source):
-    """Magic type and plane of a kit layer, through the lef and types sections."""
-    routed = [words[1] for _, words in sections["lef"]
-              if words[0] == "routing" and len(words) == 3 and words[2] == layer]
-    if len(routed) != 1:
-        raise SizingError(f"{source}: no single 'routing TYPE {layer}' line in the lef section")
-
-    names = _type_names(sections)
-    if routed[0] not in names:
-        raise SizingError(f"{source}: type {routed[0]} of {layer} is not in the types section")
-    return names[routed[0]], names
-
-
 def _type_names(sections):
     """Every name of a Magic type -> (its first name, its plane)."""
     names = {}
@@ -171,67 +158,22 @@ def _nominal_extract(sections, source):
 
 
 def wire_coefficients(kit, layer="Metal2"):
-    """Area, perimeter and sidewall coefficients of a layer from the kit's Magic technology file.
+    """Area, perimeter and sidewall coefficients of one layer over field, from the net model's rules.
 
-    Used are defaultareacap and defaultperimeter (to substrate) and
-    defaultsidewall (to a neighbour on the same layer) of the nominal style,
-    the entries that Magic applies to a line over field. The defaultoverlap and
-    defaultsideoverlap entries to pwell and nwell are read only to confirm that
-    they repeat those two values, so that a well under the line changes
-    nothing. The overlap and sideoverlap entries to other layers are not used
-    here, because a geometry record holds only the line's own layer; the net
-    model further down reads them.
+    These are the defaultareacap, defaultperimeter and defaultsidewall entries
+    of the nominal style, which a line with nothing but its own layer around
+    it sees; the overlap entries to other layers belong to the net model.
     """
-    source = kit.root / TECH_FILE.format(kit=kit.name)
-    sections = _sections(_read_tech(source))
-    (own_type, plane), names = _layer_type(sections, layer, source)
-    aliases = {words[0]: words[1] for _, words in sections["aliases"] if len(words) == 2}
-
-    def covers(types, rule_plane):
-        return rule_plane == plane and own_type in _expand(types, aliases, names)
-
-    units, halo, found, wells = None, None, defaultdict(list), []
-    for where, words in _nominal_extract(sections, source):
-        keyword = words[0]
-        if keyword == "units":
-            units = words[1:]
-        elif keyword == "sidehalo" and len(words) == 2:
-            halo = _number(where, words[1])
-        elif keyword in ("defaultareacap", "defaultperimeter") and len(words) == 4 and covers(*words[1:3]):
-            found[keyword].append(_number(where, words[3]))
-        elif keyword == "defaultsidewall" and len(words) in (4, 5) and covers(*words[1:3]):
-            offset = _number(where, words[4]) if len(words) == 5 else 0.0
-            found[keyword].append((_number(where, words[3]), offset))
-        elif (keyword in ("defaultoverlap", "defaultsideoverlap") and len(words) == 6
-              and words[4] == WELL_PLANE and covers(*words[1:3])):
-            wells.append((where, keyword, _number(where, words[5])))
-
-    # Units and halo
-    if units != ["microns"]:
-        raise SizingError(f"{source}: the extract section does not state 'units microns'")
-    if halo is None or halo <= 0:
-        raise SizingError(f"{source}: the extract section has no positive sidehalo")
-
-    # One value each
-    for keyword in ("defaultareacap", "defaultperimeter", "defaultsidewall"):
-        if len(found[keyword]) != 1:
-            raise SizingError(f"{source}: {len(found[keyword])} nominal {keyword} entries for {layer}, "
-                              f"expected one")
-    area, perimeter = found["defaultareacap"][0], found["defaultperimeter"][0]
-    sidewall, offset = found["defaultsidewall"][0]
-    if area <= 0 or perimeter <= 0 or sidewall <= 0:
-        raise SizingError(f"{source}: the {layer} coefficients must be positive")
-
-    # Wells repeat the substrate values
-    expected = {"defaultoverlap": area, "defaultsideoverlap": perimeter}
-    for where, keyword, value in wells:
-        if abs(value - expected[keyword]) > 1e-9 * expected[keyword]:
-            raise SizingError(f"{where}: {keyword} of {layer} to a well is {value:g}, not the "
-                              f"substrate value {expected[keyword]:g} that the wire estimate assumes")
-
-    return WireCoefficients(layer=layer, area=area, perimeter=perimeter, sidewall=sidewall,
-                            offset=_sidewall_offset(offset, _magic_unit(sections, source)), halo=halo,
-                            source=source)
+    rules = net_rules(kit)
+    if layer not in rules.layers:
+        raise SizingError(f"{rules.source}: {layer} is not a layer of the net model")
+    own = rules.layers[layer]
+    for keyword, value in (("defaultareacap", own.area), ("defaultperimeter", own.perimeter),
+                           ("defaultsidewall", own.sidewall)):
+        if value is None:
+            raise SizingError(f"{rules.source}: 0 nominal {keyword} entries for {layer}, expected one")
+    return WireCoefficients(layer=layer, area=own.area, perimeter=own.perimeter, sidewall=own.sidewall,
+                            offset=own.offset, halo=rules.halo, source=rules.source)
 
 
 def _magic_unit(sections, source):

@@ -8,6 +8,8 @@ import re
 import klayout.db as kdb
 import pytest
 
+from lerassist.layout.bitcell import draw_bitcell
+from lerassist.layout.frame import column_frame
 from lerassist.layout.write_driver import draw_write_driver
 from lerassist.netlist import WRITE_DRIVER_PORTS, write_driver_subckt
 from lerassist.units import Quantity, to_float, um
@@ -314,3 +316,59 @@ def test_mirror_check_sees_one_side_changed(kit, record, frame, window):
     channel = min((polygon.bbox() for polygon in inside.each()), key=lambda box: (box.bottom, box.left))
     canvas.box("Activ", channel.left / 1000, channel.top / 1000, channel.right / 1000, channel.top / 1000 + 0.005)
     assert mirror_differences(canvas, geometry) == ["Activ"]
+
+
+# ----------------------------------------------------------------------
+# Switch net across the windows
+# ----------------------------------------------------------------------
+
+GATE_LAYERS = ("GatPoly", "Cont") + WIRING_LAYERS
+
+
+def gate_network(canvas):
+    """Connectivity from gate poly up to Metal4, without Activ, so that no channel joins its terminals."""
+    layout, cell = canvas.layout, canvas.cell
+    network = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name in GATE_LAYERS:
+        index = layout.find_layer(*canvas.kit.layer(name))
+        layers[name] = network.make_layer(index, name) if index is not None else network.make_layer(name)
+        network.connect(layers[name])
+    for lower, upper in zip(GATE_LAYERS, GATE_LAYERS[1:]):
+        network.connect(layers[lower], layers[upper])
+    network.extract_netlist()
+    return network, layers
+
+
+def channel_boxes(canvas, window):
+    gates = (region(canvas, "Activ") & region(canvas, "GatPoly")).inside(window)
+    return [polygon.bbox() for polygon in gates.each()]
+
+
+# The pitch grows with the bitcell's pull-up width, and the Metal4 run that
+# takes SWT between the windows then moves past its Via3s.
+@pytest.mark.parametrize("pullup_w", [0.15, 0.6, 1.2, 1.8, 2.4])
+def test_switch_net_joins_its_three_gates_at_every_pitch(kit, record, pullup_w):
+    bitcell = dataclasses.replace(record.bitcell, pullup_w=Quantity(pullup_w, um))
+    frame = column_frame(draw_bitcell(kit, bitcell)[1])
+    canvas, geometry = draw_write_driver(kit, record.write_driver, frame)
+    network, layers = gate_network(canvas)
+    wells = region(canvas, "NWell")
+    (bottom, lower_top), _ = geometry.side_windows
+    strip_low, strip_high = geometry.switch_band
+    supplies = {network.probe_net(layers["Metal1"], kdb.DPoint(geometry.width / 2, y)).cluster_id
+                for y in (geometry.vss_rails[0], geometry.vdd_rails[0])}
+
+    # KT inverter gates over the driver band, switch gate beside the pull-down
+    nets = []
+    for low, high in ((0.0, geometry.width / 2), (geometry.width / 2, geometry.width)):
+        logic = sorted(channel_boxes(canvas, um_box(low, bottom, high, lower_top)), key=lambda box: box.bottom)
+        strip = [box for box in channel_boxes(canvas, um_box(low, strip_low, high, strip_high))
+                 if wells.interacting(kdb.Region(box)).is_empty()]
+        strip.sort(key=lambda box: abs(box.center().x / 1000 - geometry.width / 2))
+        gates = logic[-2:] + strip[:1]
+        found = {network.probe_net(layers["GatPoly"], box.center()).cluster_id for box in gates}
+        assert len(found) == 1, (frame.pitch, low)
+        nets.append(found.pop())
+    assert nets[0] != nets[1]
+    assert not supplies & set(nets)

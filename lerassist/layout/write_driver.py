@@ -1419,8 +1419,14 @@ def track_columns(rules, frame):
     pad_x = rules.pad[0]
     _, bitline_right = frame.bitline_boxes["BL"]
     first = snap(bitline_right + rules.metal_space + pad_x / 2)
+
+    # The inner track also takes the hold device's VDD stack, whose Via1
+    # landing must keep a Metal1 space from the VSS line on the axis. At some
+    # pitches that is the tighter bound.
+    inner_limit = min(axis - pad_x / 2 - rules.metal_space / 2,
+                      axis - rules.contact / 2 - rules.metal1_space - rules.via1_pad[0] / 2)
     columns = [first]
-    while columns[-1] + rules.track_pitch + pad_x / 2 + rules.metal_space / 2 <= axis + EPSILON:
+    while columns[-1] + rules.track_pitch <= inner_limit + EPSILON:
         columns.append(snap(columns[-1] + rules.track_pitch))
     if len(columns) < 3:
         raise ValueError(f"a {frame.pitch:g} um column holds {len(columns)} Metal2 tracks a half, "
@@ -1684,13 +1690,24 @@ def draw_placed(kit, sizes, frame, name, layout):
     via_x = snap(frame.boost_tracks["NBLT"] + half_track + rules.metal_space + pad_x / 2)
     meeting = snap((lower_top + upper_base) / 2)
 
+    # The run lies left of the Via3 in a narrow column and right of it in a
+    # wide one, so each jog spans both, with a line-end enclosure past the via.
+    def jog(y):
+        return ("Metal4", min(run_x - half_wire, via_x - pad_y / 2), y - half_wire,
+                max(run_x + half_wire, via_x + pad_y / 2), y + half_wire)
+
+    # The landing ends on the first track at or past the Via3. The router
+    # knows only that track's node, and every track short of the Via3 is
+    # blocked on Metal3 by the NBL track.
+    landing_x = next((x for x in columns if x > via_x - EPSILON), columns[-1])
+
     def crossing_end(y):
         shapes = (("Metal4", run_x - half_wire, min(y, meeting) - half_wire, run_x + half_wire,
                    max(y, meeting) + half_wire),
-                  ("Metal4", run_x - half_wire, y - half_wire, via_x + pad_y / 2, y + half_wire),
+                  jog(y),
                   ("Via3", via_x - rules.via / 2, y - rules.via / 2, via_x + rules.via / 2, y + rules.via / 2),
-                  ("Metal3", via_x - pad_x / 2, y - pad_y / 2, columns[-1] + pad_x / 2, y + pad_y / 2))
-        return Candidate(columns[-1], y, METAL3, via1=False, edge=False, shapes=shapes)
+                  ("Metal3", via_x - pad_x / 2, y - pad_y / 2, landing_x + pad_x / 2, y + pad_y / 2))
+        return Candidate(landing_x, y, METAL3, via1=False, edge=False, shapes=shapes)
 
     crossing_ends = {
         "SWT_LOW": [crossing_end(y) for plan in lower for y in plan.rows() if y > boost_row + EPSILON],
@@ -1702,7 +1719,7 @@ def draw_placed(kit, sizes, frame, name, layout):
     switch_pad = strip.pins["SWT"][0]
     top_y = switch_pad.y
     side_sheet.box("Metal4", run_x - half_wire, meeting - half_wire, run_x + half_wire, top_y + half_wire)
-    side_sheet.box("Metal4", run_x - half_wire, top_y - half_wire, via_x + pad_y / 2, top_y + half_wire)
+    side_sheet.box(*jog(top_y))
     side_sheet.square("Via3", via_x, top_y, rules.via)
     side_sheet.square("Via2", via_x, top_y, rules.via)
     run_top = [("Metal3", "SWT", (via_x - pad_x / 2, top_y - pad_y / 2, via_x + pad_x / 2,
@@ -1798,8 +1815,8 @@ def draw_placed(kit, sizes, frame, name, layout):
 
     # Supply drops: the VSS straps ride over the outer tracks and VDD over
     # the axis, on Metal4, and each rail takes one stack whose Metal4 stub
-    # keeps a metal space from the other supply's straps, and whose landings
-    # stay inside the cell, clear of the tracks.
+    # keeps a metal space from the other supply's straps and from the SWT and
+    # SWC runs, and whose landings stay inside the cell, clear of the tracks.
     strap_width = rules.metal_width
     straps = {"VSS": (edge, mirror(edge)), "VDD": (axis,)}
     keepout = [box for layer, _, box in fixed if layer in WIRE_LAYERS.values()] + list(input_pins.values())
@@ -1814,7 +1831,7 @@ def draw_placed(kit, sizes, frame, name, layout):
             strap = min(straps[net], key=lambda value: abs(value - x))
             stub = (min(x - pad_x / 2, strap - strap_width / 2), y - pad_y / 2,
                     max(x + pad_x / 2, strap + strap_width / 2), y + pad_y / 2)
-            blocking = list(straps[other]) + [run_x]
+            blocking = list(straps[other]) + [run_x, mirror(run_x)]
             if any(gap(stub, (value - strap_width / 2, 0.0, value + strap_width / 2, height))
                    < rules.metal_space - EPSILON for value in blocking):
                 continue

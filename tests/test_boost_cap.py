@@ -44,10 +44,12 @@ def mirror(height):
 # ----------------------------------------------------------------------
 
 def test_four_squares_of_the_recorded_side_stacked_along_the_column(kit, frame):
-    canvas, geometry = draw_boost_cap(kit, read_record().boost_cap, frame)
+    sizes = read_record().boost_cap
+    side  = round(to_float(sizes.mim_side, um), 3)
+    canvas, geometry = draw_boost_cap(kit, sizes, frame)
     squares = boxes(canvas, "MIM")
     assert len(squares) == 4
-    assert {(round(x2 - x1, 3), round(y2 - y1, 3)) for x1, y1, x2, y2 in squares} == {(1.36, 1.36)}
+    assert {(round(x2 - x1, 3), round(y2 - y1, 3)) for x1, y1, x2, y2 in squares} == {(side, side)}
     assert len({(x1, x2) for x1, _, x2, _ in squares}) == 1
     assert sorted(geometry.plates.values(), key=lambda box: box[1]) == squares
     assert [name for name, _ in sorted(geometry.plates.items(), key=lambda item: item[1][1])] == \

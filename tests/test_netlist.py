@@ -10,6 +10,7 @@ import pytest
 from lerassist.netlist import (BOOST_CAP_PORTS, COLUMN16_PORTS, PRECHARGE_PORTS, SCHEMATICS, WRITE_DRIVER_PORTS, boost_cap_subckt,
                                precharge_subckt, write_driver_subckt)
 from lerassist.record import read_record
+from lerassist.units import Quantity, um
 
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
 
@@ -38,7 +39,8 @@ def test_precharge_devices():
 
 
 def test_boost_cap_holds_its_dummies():
-    text = boost_cap_subckt(read_record().boost_cap)
+    sizes = dataclasses.replace(read_record().boost_cap, mim_side=Quantity(1.36, um))
+    text  = boost_cap_subckt(sizes)
     assert text.splitlines()[0] == ".subckt boost_cap " + " ".join(BOOST_CAP_PORTS)
     assert devices(text) == [
         "XCDB VSS VSS cap_cmim w=1.360u l=1.360u",

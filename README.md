@@ -12,7 +12,7 @@ The cells built so far are listed in the following table. Each is signed off on 
 | precharge | BL BLB PRE_N VDD VSS | signoff drc, lvs, pex and lef, own mirror-symmetry and wide-line checks |
 | write_driver | BL BLB DIN WE CSEL NBLT NBLC BOOSTT BOOSTC VDD VSS | signoff drc, lvs, pex and lef, own wide-line check |
 | boost_cap | NBLT NBLC BOOSTT BOOSTC VSS | signoff drc, lvs, pex and lef, own wide-line check, the planted fault cmim_spacing_cut |
-| column16 | BL BLB WL0 to WL15 PRE_N WE CSEL DIN VDD VSS | signoff drc, lvs, pex and lef, rows nbl_depth, nbl_floor, write_ok, write_delay and disturb, own LU.b, wide-line and matching-feature checks, the planted fault bl_blb_short |
+| column16 | BL BLB WL0 to WL15 PRE_N WE CSEL DIN VDD VSS | signoff drc, lvs, pex and lef, rows nbl_depth, nbl_floor, write_ok, write_delay and disturb, own LU.b, wide-line and matching-feature checks, the planted faults bl_blb_short and pullup_widened |
 
 ### 1.1 Bitcell
 
@@ -22,9 +22,9 @@ The devices, contacts, wells and implants are mirror images about the vertical a
 
 ### 1.2 Periphery
 
-The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of six inverters of 0.30 um length raises boost_en after WE and CSEL. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The pull-downs and switches sit in one strip along the write driver's top edge, next to the bitcells, so that the bitlines end there. The NBL nodes run from that strip down to the boost capacitor on their Metal3 tracks instead. Below the strip, a 0.60 um PMOS on each side holds the bitline that is not written at VDD while the other is written. Without it the written cell reads that bitline down and keeps its own value, which a schematic write at tt, -40 C and 0.9 V showed. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.36 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
+The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of four inverters of 0.30 um length raises boost_en after WE and CSEL. The logic gates have 1.00 um NMOS and 1.50 um PMOS, and the pull-downs and switches are 2.00 um wide. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The pull-downs and switches sit in one strip along the write driver's top edge, next to the bitcells, so that the bitlines end there. The NBL nodes run from that strip down to the boost capacitor on their Metal3 tracks instead. Below the strip, a 0.60 um PMOS on each side holds the bitline that is not written at VDD while the other is written. Without it the written cell reads that bitline down and keeps its own value, which a schematic write at tt, -40 C and 0.9 V showed. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.85 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
 
-The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The widths of the write driver, its delay-chain length and stage count and the MIM side are starting values chosen before the assist sizer exists, and the record says so.
+The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The widths of the write driver, its delay-chain length and stage count and the MIM side were set by hand from transients of the write and nbl benches on the extracted column, before the assist sizer exists, and the record says so. The starting values (0.30 and 0.45 um logic, 1.00 um pull-downs and switches, six stages, a 1.36 um MIM) let the select logic take about 0.7 ns after extraction, so the boost started after WE had fallen. Wider logic and four stages start it 1.2 ns after WE at tt and 1.5 ns at ss_m40, when the written bitline has reached ground at every corner, and the 1.85 um side balances the margins of the depth window and the floor.
 
 The sizes of the built cells are listed in the following table. They are printed by `lerassist build column16`.
 
@@ -32,27 +32,27 @@ The sizes of the built cells are listed in the following table. They are printed
 | --- | --- | --- | --- |
 | bitcell | 3.670 | 2.455 | 9.010 |
 | precharge | 3.670 | 2.425 | 8.900 |
-| write_driver | 3.670 | 31.575 | 115.880 |
-| boost_cap | 3.670 | 17.960 | 65.913 |
-| column16 | 3.670 | 91.240 | 334.851 |
+| write_driver | 3.670 | 44.225 | 162.306 |
+| boost_cap | 3.670 | 19.600 | 71.932 |
+| column16 | 3.670 | 105.530 | 387.295 |
 
-Sign-off extraction reports each half as a cap_cmim of w = l = 1.36 um with its top plate first. The kit's model gives 1.5 fF/um2 of plate area and 0.04 fF/um of perimeter at cap_typ, so a half is 2.992 fF, and the cap corners bcs and wcs scale the area term to 2.715 and 3.269 fF. The wiring inside boost_cap adds about 1.2 fF between each NBL net and its boost net in that extraction, in parallel with the MIM. In the sign-off extraction of write_driver, each bitline carries 0.8 fF of wiring and each NBL node 5.1 to 5.7 fF, most of it on the NBL track that runs the height of the cell.
+Sign-off extraction reports each half as a cap_cmim of w = l = 1.85 um with its top plate first. The kit's model gives 1.5 fF/um2 of plate area and 0.04 fF/um of perimeter at cap_typ, so a half is 5.430 fF, and the cap corners bcs and wcs scale the area term to give 4.917 and 5.943 fF. In the sign-off extraction of write_driver, each bitline carries 1.06 fF of wiring and the NBL nodes 8.08 fF (NBLT) and 7.39 fF (NBLC), most of it on the NBL track that runs the height of the cell.
 
 ### 1.3 Column
 
 column16 stacks, from its bottom edge, the boost capacitor, the write driver, the sixteen bitcell rows and the precharge cell. Row 0 lies next to the write driver, and every odd row is mirrored about its tie edge, so that two rows share a tie side. The placed cells carry no labels of their own, and the column labels its ports in its top cell. The write driver's Metal4 straps run the height of the column, VSS at 0.205 and 3.465 um and VDD on the axis, and every row and the precharge cell drop to them through via stacks.
 
-The bitline runs on Metal2 from the write driver's strip to the precharge cell, 44.1 um in all. `python -m lerassist.sizing.cbl` takes its capacitance from the drawn column, with the coefficients of the kit's Magic technology file for every layer within the halo and an operating-point run of the devices on the bitline at tt, 0.9 V and 27 C. Its parts are listed in the following table.
+The bitline runs on Metal2 from the write driver's strip to the precharge cell, 45.1 um in all. `python -m lerassist.sizing.cbl` takes its capacitance from the drawn column, with the coefficients of the kit's Magic technology file for every layer within the halo and an operating-point run of the devices on the bitline at tt, 0.9 V and 27 C. Its parts are listed in the following table.
 
 | Part | CBL (fF) |
 | --- | --- |
-| wiring, from the drawn shapes | 7.399 |
+| wiring, from the drawn shapes | 7.658 |
 | access-device drains, sixteen | 2.964 |
 | precharge, equalise and hold-up drains | 1.411 |
-| write pull-down drain | 0.864 |
-| total | 12.637 |
+| write pull-down drain | 1.712 |
+| total | 13.745 |
 
-The sign-off extraction of the built column puts 7.410 fF of wiring on BL, and a test holds the two wiring figures to 0.5 %.
+The sign-off extraction of the built column puts 7.677 fF of wiring on BL, and a test holds the two wiring figures to 0.5 %.
 
 ### 1.4 Write timing and benches
 
@@ -66,15 +66,17 @@ A write runs as follows, with every time between 50 % points. PRE_N rises 75 ps 
 
 The depth is the written bitline's minimum from boost start, the boost driver output at 90 % of VDD falling, to WE falling. A boost that starts after WE has fallen prints the bitline's level as WE falls. The release is the bitline's minimum from WE falling to the precharge, because the pull-down opens before the switch closes and leaves the bitline floating below its boosted level.
 
-The rows measured after extraction, at the starting sizes of the record, are listed in the following table. They come from `signoff run signoff/column16.toml` and, for nbl_depth with the bench as committed, from `signoff sim signoff/column16.toml nbl --samples 40` at the four tt corners.
+The rows measured after extraction with the sizes of the record are listed in the following table. They come from `signoff run signoff/column16.toml` on the built column, which ran 40 samples at every corner that a row names, before the planted fault pullup_widened was added.
 
-| Row | Limit | Worst figure | Corner | Verdict |
-| --- | --- | --- | --- | --- |
-| nbl_depth | -250 to -100 mV | -4.7 mV | tt_125, sample 19 | missed |
-| nbl_floor | at least -300 mV | -189.2 mV | ff_m40 at 1.32 V | met |
-| write_ok | 0 | 2 failures, in 82 of 480 samples | ss_m40, ss_125, sf_m40 | missed |
-| write_delay | at most 1.5 ns | no crossing within the pulse | ss_m40, ss_125 | missed |
-| disturb | 0 flips | 0 flips, min_hold_mv 748.8 at 0.9 V and 1083 at 1.32 V | all twelve | met |
+| Row | Limit | Worst figure | Corner and sample | Range of all values | Verdict |
+| --- | --- | --- | --- | --- | --- |
+| nbl_depth | -250 to -100 mV | -145.4 mV | tt_cmin_125, sample 10 | -168.0 to -145.4 mV | met |
+| nbl_floor | at least -300 mV | -255.5 mV | ff_m40 at 1.32 V, sample 19 | -255.5 to -224.1 mV | met |
+| write_ok | 0 | 0 | every sample | 0 in all 480 | met |
+| write_delay | at most 1.5 ns | 1.064 ns | ss_m40, sample 40 | 0.818 to 1.064 ns | met |
+| disturb | 0 flips | 0 | every sample | 0 in all 960 | met |
+
+The smaller of the two margins of the NBL window is therefore 44.5 mV to the floor at ff_m40 and 1.32 V, against 45.4 mV to the shallow limit at tt_cmin_125.
 
 One column run on the extracted netlist at ss_m40, sample 1, measured through the project's runner on one otherwise idle core, takes 1.7 s of CPU for write, 4.1 s for nbl and 3.2 s for disturb, with 45 MB of memory. About 1 s of each is ngspice expanding the kit's device subcircuits before it simulates, so the planned 1 s a run can't hold. The whole sign-off holds 2172 simulation runs and took 24 minutes in a CI run on eight cores.
 

@@ -12,7 +12,7 @@ The cells built so far are listed in the following table. Each is signed off on 
 | precharge | BL BLB PRE_N VDD VSS | signoff drc, lvs, pex and lef, own mirror-symmetry and wide-line checks |
 | write_driver | BL BLB DIN WE CSEL NBLT NBLC BOOSTT BOOSTC VDD VSS | signoff drc, lvs, pex and lef, own wide-line check |
 | boost_cap | NBLT NBLC BOOSTT BOOSTC VSS | signoff drc, lvs, pex and lef, own wide-line check, the planted fault cmim_spacing_cut |
-| column16 | BL BLB WL0 to WL15 PRE_N WE CSEL DIN VDD VSS | signoff drc, lvs, pex and lef, rows nbl_depth, nbl_floor, write_ok, write_delay and disturb, own LU.b, wide-line and matching-feature checks, the planted faults bl_blb_short and pullup_widened |
+| column16 | BL BLB WL0 to WL15 PRE_N WE CSEL DIN VDD VSS | signoff drc, lvs, pex and lef, rows nbl_depth, nbl_floor, write_ok, write_delay and disturb, own LU.b, wide-line and matching-feature checks, the planted faults bl_blb_short, pullup_widened and cbl_dropped |
 
 ### 1.1 Bitcell
 
@@ -79,6 +79,29 @@ The rows measured after extraction with the sizes of the record are listed in th
 The smaller of the two margins of the NBL window is therefore 44.5 mV to the floor at ff_m40 and 1.32 V, against 45.4 mV to the shallow limit at tt_cmin_125.
 
 One column run on the extracted netlist at ss_m40, sample 1, measured through the project's runner on one otherwise idle core, takes 1.7 s of CPU for write, 4.1 s for nbl and 3.2 s for disturb, with 45 MB of memory. About 1 s of each is ngspice expanding the kit's device subcircuits before it simulates, so the planned 1 s a run can't hold. The whole sign-off holds 2172 simulation runs and took 24 minutes in a CI run on eight cores.
+
+### 1.5 Charge-sharing relation
+
+lerassist/sizing/assist.py holds the relation of the boost with every word line low, depth = -(VDD Cboost + Qsw - Vres CBL) / (Cboost + CBL + Cnode), and its inverse for Cboost. `python -m lerassist.sizing.relation` holds it against a transient of the extracted column (benches/relation.sp) at one corner and exits 1 with "relation off by N %" when the depth at the bitline or at NBLT differs from it by more than 10 %. The terms are taken as follows.
+
+| Term | Source |
+| --- | --- |
+| Cboost | the MIM model at the corner's cap level, plus the extracted wiring from BL and NBLT to BOOSTT |
+| CBL | the extracted wiring of BL to every net that holds still, plus the drains of the access, precharge, equalise and hold-up devices from an operating point at 0 V |
+| Cnode | the extracted wiring of NBLT to every net that holds still, plus the pull-down (on) and the switch (off) from the same operating point |
+| Qsw | the switch's gate-drain overlap and the wiring from SWT, times the switch's threshold, less the wiring from KT times VDD |
+| Vres | the bitline in the transient as the switch gate passes 90 % of VDD |
+
+Note that the switch drains the charge that its falling gate couples while it still conducts, so only the part below its threshold stays on the node. The check's figures at four corners, from `python -m lerassist.sizing.relation --corner C` on the built column, are listed in the following table.
+
+| Corner | Relation | Bitline | NBLT | Off by | Bitline, word line up |
+| --- | --- | --- | --- | --- | --- |
+| tt_m40 | -205.5 mV | -215.7 mV | -216.0 mV | 4.8 % | -152.5 mV |
+| tt_125 | -198.9 mV | -203.0 mV | -203.4 mV | 2.2 % | -155.3 mV |
+| ss_m40 | -196.8 mV | -205.8 mV | -206.1 mV | 4.5 % | -196.9 mV |
+| ff_m40 | -213.4 mV | -224.6 mV | -224.7 mV | 5.0 % | -164.0 mV |
+
+At tt_m40 the terms are Cboost 6.893 fF (5.430 fF of MIM), CBL 11.987 fF (7.379 fF of wiring), Cnode 15.902 fF (8.402 fF of wiring), Qsw 0.937 fC and Vres -0.63 mV. The planted fault cbl_dropped leaves CBL out of the denominator, and the check then reports the relation off by 45 %.
 
 ## 2 Tools
 

@@ -3,13 +3,14 @@
 # ======================================================================
 
 VENV      := .venv
+KPEX      := .kpex
 PYTHON    := $(VENV)/bin/python
 LERASSIST := $(PYTHON) -m lerassist.cli
 BUILD     := build/column16
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build test checks signoff check budget
+.PHONY: all setup kpex build test checks signoff check budget
 
 all: setup build
 
@@ -25,6 +26,15 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
+# klayout-pex needs Python 3.12 or later and the project's environment is
+# 3.11, so kpex gets an environment of its own.
+kpex: $(KPEX)/installed
+
+$(KPEX)/installed:
+	python3.12 -m venv $(KPEX)
+	$(KPEX)/bin/pip install --quiet klayout-pex==0.11.1
+	touch $@
+
 # ----------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------
@@ -36,7 +46,7 @@ build: setup
 # Tests and own checks
 # ----------------------------------------------------------------------
 
-test: build
+test: build kpex
 	$(PYTHON) -m pytest -q
 
 CELLS := bitcell precharge write_driver boost_cap column16

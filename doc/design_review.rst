@@ -25,17 +25,17 @@ The twelve findings of the first review are listed in the following table.
      - high
      - The NBL switch injects its channel and overlap charge when it opens, so the bitline and the NBL node go deeper than the plain charge-sharing relation, by 15 % and 29 % with a 2 um switch at tt and 0.9 V.
      - The relation gains a switch-charge term from an operating-point run, the switch and boost driver are sized before Cboost, and the relation check compares both nodes with the same wire capacitance.
-     - A unit test of the relation against a hand calculation and the relation check at one corner. Not built yet.
+     - Unit tests of lerassist/sizing/assist.py against a hand calculation, and the relation check (python -m lerassist.sizing.relation), which compares the bitline and NBLT with the relation on the sign-off extraction. Its switch charge counts only what the gate edge couples below the switch's threshold, because the switch drains the rest while it conducts. At tt_m40 the relation is off by 4.8 %. Sizing the switch and driver before Cboost belongs to the assist sizer, which is not built yet.
    * - 2
      - high
      - With the word line up, the flipped cell's access device and pull-down carry current into the negative bitline and clamp it, so a capacitor sized from the relation leaves row nbl_depth short.
      - Cboost is sized on nbl bench transients with the word line up and mismatch. The relation check runs with every word line low and prints the word-line-up depth beside it.
-     - Row nbl_depth at tt_cmin_125 on the nbl bench, which keeps the written cell on the bitline. The relation check is not built yet.
+     - Row nbl_depth at tt_cmin_125 on the nbl bench, which keeps the written cell on the bitline, and the relation check, which prints the bitline with row 15's word line up (-152.5 mV at tt_m40) beside the depth with every word line low (-215.7 mV).
    * - 3
      - high
      - A delay chain timed on the slow corner started the boost with the bitline up to 17.8 % of VDD above ground at other corners, and opening the switch and falling the boost driver on one edge cost 56 mV at ff.
      - The chain leaves at most 2 % of VDD at boost start at all twelve corners, and the switch opens before the driver falls.
-     - The nbl bench prints residual_mv, the written bitline's voltage when the boost driver falls through 90 % of VDD, for each side at every corner that it runs. The sizing of the chain to 2 % at all twelve corners is not built yet.
+     - The nbl bench prints residual_mv, the written bitline's voltage when the boost driver falls through 90 % of VDD, for each side at every corner that it runs. With the hand-set chain of four stages the bitline has reached ground at that time at all twelve corners in the nominal runs, and the figure is negative because the boost has begun. The sizing of the chain by the assist sizer is not built yet.
    * - 4
      - high
      - A bitcell without ties fails sign-off alone, since lvs reports an untied well or substrate as an open and the deck checks LU.a and LU.b.
@@ -50,17 +50,17 @@ The twelve findings of the first review are listed in the following table.
      - high
      - A halved boost capacitor asks for less than the MIM minimum, so a sizer that refuses stops the fault's build and one that clamps moves row nbl_depth by only 9 mV.
      - The MIM side in the record is the one field that sets the capacitor, and the generator draws what the record says. The halved plate fails row nbl_depth and DRC.
-     - The fault boost_cap_halved with fails = spec:nbl_depth, not built yet. The generator already draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f and extracts as a 0.96 um cap_cmim.
+     - The fault boost_cap_halved with fails = spec:nbl_depth, not built. The hand-set side of 1.85 um leaves 45 mV of margin to both limits, and halving the plate area (a 1.31 um side) still meets row nbl_depth, -103.9 mV in the worst of 40 samples at tt_cmin_125 in extracted runs through the project's runner. The 1.31 um half is also above Mim.a and Mim.f, and `signoff run --only drc` on a scratch copy with that side passed all five cells. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
    * - 7
      - high
      - Dropping CBL from the relation makes the sizer ask for a capacitor below the MIM minimum, which stops the build and is no catch. The fault only makes the capacitor smaller, so it can never break row nbl_floor.
      - One fault entry applies the patch and runs the relation check alone as its command, with the check's message as the catch.
-     - The fault cbl_dropped as a command entry. Not built yet.
+     - The fault cbl_dropped as a command entry, which extracts the faulted copy and runs the relation check at tt_m40. It reports the relation off by 45 %.
    * - 8
      - high
      - A two- or threefold pull-up still writes at sf_m40, so a small patch is missed, and a write that never crosses voided the run through its crossing measure.
      - The patch width is the smallest that fails the worst sample at sf_m40, found by a run. Failures come from the cell levels at the end of the run, and the crossing measure is in may_fail.
-     - The fault pullup_widened with fails = spec:write_ok, its width found by tests/faults/pullup_search.py. The write bench takes its failures from the cell levels at the end of each write and lists its crossing measures in may_fail.
+     - The fault pullup_widened with fails = spec:write_ok at a pull-up of 0.49 um, found by extracted write runs at sf_m40 over 40 samples and confirmed by signoff sim, with the widths that were run listed in the patch's first lines. The failing samples do not grow steadily with the width (0.49 um fails one sample and 0.495 um none), so a width below 0.49 um that was not run may fail too. The write bench takes its failures from the cell levels at the end of each write and lists its crossing measures in may_fail.
    * - 9
      - medium
      - The sizer needed the extraction of a layout built from the record that it was still writing, and make check judged layouts that CI had not built.

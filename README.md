@@ -54,6 +54,15 @@ The bitline runs on Metal2 from the write driver's strip to the precharge cell, 
 
 The sign-off extraction of the built column puts 7.677 fF of wiring on BL, and a test holds the two wiring figures to 0.5 %.
 
+`python -m lerassist.sizing.extraction` prints the wiring of BL and NBLT from three extractions side by side. klayout-pex 0.11.1 with its 2.5D engine runs on column16 in about 80 s on one core, in its own Python 3.12 environment .kpex that `make kpex` creates, and keeps the MIM as a cap_cmim device. The figures of the built column are listed in the following table, in fF.
+
+| Net | Tiler's geometry | klayout-pex 2.5D | signoff extract (Magic) |
+| --- | --- | --- | --- |
+| BL | 7.658 | 6.713 | 7.677 |
+| NBLT, without its wiring to BOOSTT | not built | 9.080 | 9.633 |
+
+klayout-pex finds 12.6 % less on BL than Magic, and a test holds it within 20 % of the sign-off figure.
+
 ### 1.4 Write timing and benches
 
 A write runs as follows, with every time between 50 % points. PRE_N rises 75 ps into the cycle, and WE and CSEL rise at 150 ps with DIN valid. The word line may rise at any time from WE up to 300 ps after it, and it is held for 1.5 ns. WE falls 100 ps after the latest word-line fall, and PRE_N falls 1 ns after WE. The benches write DIN 0 and DIN 1 into row 15 in every sample, with the fifteen other rows holding the value that the negative bitline attacks. They are listed in the following table.
@@ -66,7 +75,7 @@ A write runs as follows, with every time between 50 % points. PRE_N rises 75 ps 
 
 The depth is the written bitline's minimum from boost start, the boost driver output at 90 % of VDD falling, to WE falling. A boost that starts after WE has fallen prints the bitline's level as WE falls. The release is the bitline's minimum from WE falling to the precharge, because the pull-down opens before the switch closes and leaves the bitline floating below its boosted level.
 
-The rows measured after extraction with the sizes of the record are listed in the following table. They come from `signoff run signoff/column16.toml` on the built column, which ran 40 samples at every corner that a row names, before the planted fault pullup_widened was added.
+The rows measured after extraction with the sizes of the record are listed in the following table. They come from the `signoff run signoff/column16.toml` of a CI run on a clean clone at the commit that resized the column, with 40 samples at every corner that a row names.
 
 | Row | Limit | Worst figure | Corner and sample | Range of all values | Verdict |
 | --- | --- | --- | --- | --- | --- |
@@ -74,7 +83,7 @@ The rows measured after extraction with the sizes of the record are listed in th
 | nbl_floor | at least -300 mV | -255.5 mV | ff_m40 at 1.32 V, sample 19 | -255.5 to -224.1 mV | met |
 | write_ok | 0 | 0 | every sample | 0 in all 480 | met |
 | write_delay | at most 1.5 ns | 1.064 ns | ss_m40, sample 40 | 0.818 to 1.064 ns | met |
-| disturb | 0 flips | 0 | every sample | 0 in all 960 | met |
+| disturb | 0 flips | 0, with min_hold_mv 751.3 at 0.9 V and 1080.2 at 1.32 V | ff_125, sample 38, at both supplies | 0 in all 960 | met |
 
 The smaller of the two margins of the NBL window is therefore 44.5 mV to the floor at ff_m40 and 1.32 V, against 45.4 mV to the shallow limit at tt_cmin_125.
 
@@ -113,6 +122,7 @@ The project needs the following tools on the machine. The sign-off command `sign
 | ngspice | the benches of benches/, through signoff and through the project's runner |
 | KLayout (Python module klayout) | the layout generators and the own checks |
 | Python 3.11 | the package lerassist, with numpy, scipy, klayout, pint, click, rich, matplotlib and pytest from PyPI |
+| Python 3.12 | klayout-pex 0.11.1 from PyPI in .kpex; under pyenv, .ci/run adds the newest 3.12 to PYENV_VERSION so that python3.12 runs |
 
 The kit is read from $PDK_ROOT/ihp-sg13g2. Every ngspice run sets PDK=ihp-sg13g2 itself, because the machine's default $PDK is another kit.
 
@@ -123,7 +133,7 @@ The commands are given in the following table.
 | Command | What it does |
 | --- | --- |
 | `make` | sets up the Python environment in .venv and builds column16's cells into build/column16 |
-| `make check` | builds, runs the unit tests, runs the own checks and runs `signoff run signoff/column16.toml` whole |
+| `make check` | builds, creates the klayout-pex environment, runs the unit tests and the own checks, and runs `signoff run signoff/column16.toml` whole |
 | `make budget` | runs one column bench and the whole sign-off on cores 0 and 1 and prints the CPU time, memory, run count and wall time with the run that made each |
 
 `lerassist build column16 --out build/` writes CELL.gds, CELL.spice, CELL.lef and the generator's geometry record CELL.json of each cell into build/column16. The own checks of `make check` are the mirror check of the bitcell and of the precharge cell, the wide-line spacing of Metal1 to Metal5 and TopMetal2 on every built cell (`python -m lerassist.checks.rules wide-space`), the LU.b substrate-tie distance on column16 (`lu-b`) and the matching features of column16 (`python -m lerassist.checks.features column`). The test command of CI is `make check`, called by .ci/run, which prints signoff/pending at its end.

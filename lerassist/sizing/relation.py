@@ -20,10 +20,11 @@ from lerassist.netlist import NMOS
 from lerassist.spice.runner import Run, SpiceError, run_one
 from lerassist.units import Quantity, V, degC, fF, mV, to_float, um
 
-EXTRACTED = Path("build/extracted/column16.spice")
-DECK      = Path("benches/relation.sp")
-LIMIT     = 10.0                    # percent
-RESIDUAL  = 0.02                    # of VDD
+EXTRACTED  = Path("build/extracted/column16.spice")
+DECK       = Path("benches/relation.sp")
+STANDALONE = "../build/extracted/column16.spice"
+LIMIT      = 10.0                   # percent
+RESIDUAL   = 0.02                   # of VDD
 
 # Extracted names of the boosted side's nets
 BITLINE = "bl"
@@ -51,7 +52,7 @@ def couplings(path):
         raise RelationError(f"{path}: cannot read the extracted netlist ({error.strerror})") from None
     pairs = Counter()
     for number, line in enumerate(text.splitlines(), 1):
-        if not line[:1] in ("C", "c"):
+        if line[:1] not in ("C", "c"):
             continue
         match = CAPACITOR.match(line)
         if not match or not NUMBER.match(match[3]):
@@ -166,7 +167,20 @@ def transient(extracted, corner, vdd, root):
         cells = Path(extracted).read_text()
     except OSError as error:
         raise RelationError(f"{extracted}: cannot read the extracted netlist ({error.strerror})") from None
-    run = Run(DECK, cells=cells, process=corner.process, vdd=vdd, temp=to_float(corner.temperature, degC),
+
+    # The deck's own include names the default extraction, which need not
+    # exist, so a copy names the one that is given and the runner drops it.
+    try:
+        text = DECK.read_text()
+    except OSError as error:
+        raise RelationError(f"{DECK}: cannot read the deck ({error.strerror})") from None
+    if STANDALONE not in text:
+        raise RelationError(f"{DECK}: the deck does not include {STANDALONE}")
+    deck = Path(root) / DECK.name
+    Path(root).mkdir(parents=True, exist_ok=True)
+    deck.write_text(text.replace(STANDALONE, str(Path(extracted).resolve())))
+
+    run = Run(deck, cells=cells, process=corner.process, vdd=vdd, temp=to_float(corner.temperature, degC),
               cap=corner.mim or "typ", expect=FIGURES, label="relation", minutes=5.0)
     try:
         return run_one(run, root)

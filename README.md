@@ -75,7 +75,7 @@ A write runs as follows, with every time between 50 % points. PRE_N rises 75 ps 
 
 The depth is the written bitline's minimum from boost start, the boost driver output at 90 % of VDD falling, to WE falling. A boost that starts after WE has fallen prints the bitline's level as WE falls. The release is the bitline's minimum from WE falling to the precharge, because the pull-down opens before the switch closes and leaves the bitline floating below its boosted level.
 
-The rows measured after extraction with the sizes of the record are listed in the following table. They come from the `signoff run signoff/column16.toml` of a CI run on a clean clone at the commit that resized the column, with 40 samples at every corner that a row names.
+The rows measured after extraction with the sizes of the record are listed in the following table. They come from the `signoff run signoff/column16.toml` of a CI run on a clean clone at commit f37ec61, with 40 samples at every corner that a row names.
 
 | Row | Limit | Worst figure | Corner and sample | Range of all values | Verdict |
 | --- | --- | --- | --- | --- | --- |
@@ -87,7 +87,7 @@ The rows measured after extraction with the sizes of the record are listed in th
 
 The smaller of the two margins of the NBL window is therefore 44.5 mV to the floor at ff_m40 and 1.32 V, against 45.4 mV to the shallow limit at tt_cmin_125.
 
-One column run on the extracted netlist at ss_m40, sample 1, measured through the project's runner on one otherwise idle core, takes 1.7 s of CPU for write, 4.1 s for nbl and 3.2 s for disturb, with 45 MB of memory. About 1 s of each is ngspice expanding the kit's device subcircuits before it simulates, so the planned 1 s a run can't hold. The whole sign-off holds 2172 simulation runs and took 24 minutes in a CI run on eight cores.
+`make budget` at commit f37ec61 ran on cores 0 and 1 while a CI run held the other six. It measured one write run on the extracted netlist at ss_m40, sample 1, at 2.30 s of CPU and 46 MB of memory, and the whole sign-off at 80.1 minutes of wall time over 2652 simulation runs, the planted faults included. Both miss their budgets of 1 s a run and 60 minutes on two cores. About 1 s of each run is ngspice expanding the kit's device subcircuits before it simulates, and the fault pullup_widened repeats the 480 runs of row write_ok on one core. The CI run of the same commit took 36 minutes on six cores.
 
 ### 1.5 Charge-sharing relation
 

@@ -35,7 +35,7 @@ The twelve findings of the first review are listed in the following table.
      - high
      - A delay chain timed on the slow corner started the boost with the bitline up to 17.8 % of VDD above ground at other corners, and opening the switch and falling the boost driver on one edge cost 56 mV at ff.
      - The chain leaves at most 2 % of VDD at boost start at all twelve corners, and the switch opens before the driver falls.
-     - The nbl bench prints residual_mv, the written bitline's voltage when the boost driver falls through 90 % of VDD, for each side at every corner that it runs. With the hand-set chain of four stages the bitline has reached ground at that time at all twelve corners in the nominal runs, and the figure is negative because the boost has begun. The sizing of the chain by the assist sizer is not built yet.
+     - The nbl bench prints residual_mv, the written bitline's voltage when the boost driver falls through 90 % of VDD, for each side at every corner that it runs. With the chosen chain of four stages the bitline has reached ground at that time at all twelve corners in the nominal runs, and the figure is negative because the boost has begun. The sizing of the chain by the assist sizer is not built yet.
    * - 4
      - high
      - A bitcell without ties fails sign-off alone, since lvs reports an untied well or substrate as an open and the deck checks LU.a and LU.b.
@@ -50,7 +50,7 @@ The twelve findings of the first review are listed in the following table.
      - high
      - A halved boost capacitor asks for less than the MIM minimum, so a sizer that refuses stops the fault's build and one that clamps moves row nbl_depth by only 9 mV.
      - The MIM side in the record is the one field that sets the capacitor, and the generator draws what the record says. The halved plate fails row nbl_depth and DRC.
-     - The fault boost_cap_halved with fails = spec:nbl_depth, not built. The hand-set side of 1.85 um leaves 45 mV of margin to both limits, and halving the plate area (a 1.31 um side) still meets row nbl_depth, -103.9 mV in the worst of 40 samples at tt_cmin_125 in extracted runs through the project's runner. The 1.31 um half is also above Mim.a and Mim.f, and `signoff run --only drc` on a scratch copy with that side passed all five cells. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
+     - The fault boost_cap_halved with fails = spec:nbl_depth, not built. The chosen side of 1.85 um leaves 45 mV of margin to both limits, and halving the plate area (a 1.31 um side) still meets row nbl_depth, -103.9 mV in the worst of 40 samples at tt_cmin_125 in extracted runs through the project's runner. The 1.31 um half is also above Mim.a and Mim.f, and `signoff run --only drc` on a scratch copy with that side passed all five cells. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
    * - 7
      - high
      - Dropping CBL from the relation makes the sizer ask for a capacitor below the MIM minimum, which stops the build and is no catch. The fault only makes the capacitor smaller, so it can never break row nbl_floor.

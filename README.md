@@ -24,7 +24,7 @@ The devices, contacts, wells and implants are mirror images about the vertical a
 
 The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of four inverters of 0.30 um length raises boost_en after WE and CSEL. The logic gates have 1.00 um NMOS and 1.50 um PMOS, and the pull-downs and switches are 2.00 um wide. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The pull-downs and switches sit in one strip along the write driver's top edge, next to the bitcells, so that the bitlines end there. The NBL nodes run from that strip down to the boost capacitor on their Metal3 tracks instead. Below the strip, a 0.60 um PMOS on each side holds the bitline that is not written at VDD while the other is written. Without it the written cell reads that bitline down and keeps its own value, which a schematic write at tt, -40 C and 0.9 V showed. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.85 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
 
-The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The widths of the write driver, its delay-chain length and stage count and the MIM side were set by hand from transients of the write and nbl benches on the extracted column, before the assist sizer exists, and the record says so. The starting values (0.30 and 0.45 um logic, 1.00 um pull-downs and switches, six stages, a 1.36 um MIM) let the select logic take about 0.7 ns after extraction, so the boost started after WE had fallen. Wider logic and four stages start it 1.2 ns after WE at tt and 1.5 ns at ss_m40, when the written bitline has reached ground at every corner, and the 1.85 um side balances the margins of the depth window and the floor.
+The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The widths of the write driver, its delay-chain length and stage count and the MIM side were chosen from sweeps of the write and nbl benches on the extracted column, before the assist sizer exists, and the record says so. The starting values (0.30 and 0.45 um logic, 1.00 um pull-downs and switches, six stages, a 1.36 um MIM) let the select logic take about 0.7 ns after extraction, so the boost started after WE had fallen. Wider logic and four stages start it 1.2 ns after WE at tt and 1.5 ns at ss_m40, when the written bitline has reached ground at every corner, and the 1.85 um side balances the margins of the depth window and the floor.
 
 The sizes of the built cells are listed in the following table. They are printed by `lerassist build column16`.
 

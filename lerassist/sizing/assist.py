@@ -2,6 +2,7 @@
 # assist.py   charge-sharing relation of the NBL boost
 # ======================================================================
 
+import math
 from dataclasses import dataclass, fields
 
 from lerassist.units import Quantity, fF, mV, to_float, ureg
@@ -45,8 +46,7 @@ def _checked(name, value):
         raise RelationError(f"{name} = {value!r} has no unit")
     if not value.check(DIMENSIONS[name]):
         raise RelationError(f"{name} = {value:~P} is not a {DIMENSIONS[name].strip('[]').replace('_', ' ')}")
-    magnitude = float(value.magnitude)
-    if magnitude != magnitude or magnitude in (float("inf"), float("-inf")):
+    if not math.isfinite(float(value.magnitude)):
         raise RelationError(f"{name} = {value:~P} is not a number")
     return value
 

@@ -150,7 +150,7 @@ def relation_terms(kit, record, pairs, corner, vdd, vres, root):
     threshold = devices["on_vth"]
     gate_side = femto("off_cgdol") + coupling(pairs, NODE, SWITCH) + coupling(pairs, BITLINE, SWITCH)
     kick_side = coupling(pairs, NODE, KICK) + coupling(pairs, BITLINE, KICK)
-    qsw = max(threshold * gate_side - vdd * kick_side, 0.0)
+    qsw = threshold * gate_side - vdd * kick_side
 
     terms = BoostTerms(vdd=Quantity(vdd, V), cboost=Quantity(cboost, fF),
                        cbl=Quantity(wire_bl + drain_total, fF), cnode=Quantity(wire_nbl + pulldown + switch, fF),

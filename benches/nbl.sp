@@ -139,6 +139,7 @@ set late     = ( 0 0 1 1 )
 set labels   = ( t c late_t late_c )
 set bitlines = ( bl blb bl blb )
 set boosts   = ( xdut.boostt xdut.boostc xdut.boostt xdut.boostc )
+set nodes    = ( xdut.nblt xdut.nblc xdut.nblt xdut.nblc )
 
 foreach k 1 2 3 4
   alter vdata dc = $data[$k]
@@ -152,6 +153,7 @@ foreach k 1 2 3 4
   let half   = supply / 2
   meas tran we_rise_$labels[$k] when v(we)=$&half rise=1
   meas tran we_fall_$labels[$k] when v(we)=$&half fall=1
+  meas tran wl_rise_$labels[$k] when v(wl15)=$&half rise=1
   meas tran precharge_$labels[$k] when v(pre_n)=$&level fall=1
   let boost_$labels[$k] = -1
   meas tran boost_$labels[$k] when v($boosts[$k])=$&level fall=1
@@ -168,6 +170,8 @@ foreach k 1 2 3 4
     let residual_mv = residual_$labels[$k] * 1e3
     echo "residual_mv = $&residual_mv"
     echo "residual_$labels[$k]_mv = $&residual_mv"
+    let wait_ps = (boost - wl_rise_$labels[$k]) * 1e12
+    echo "boost_wait_$labels[$k]_ps = $&wait_ps"
   end
   let stop = we_fall_$labels[$k]
 
@@ -192,6 +196,11 @@ foreach k 1 2 3 4
   let release_mv = release_low_$labels[$k] * 1e3
   echo "release_mv = $&release_mv"
   echo "release_$labels[$k]_mv = $&release_mv"
+
+  * The NBL node is back at ground when the precharge starts.
+  meas tran node_$labels[$k] find v($nodes[$k]) at=$&stop
+  let node_mv = node_$labels[$k] * 1e3
+  echo "node_$labels[$k]_mv = $&node_mv"
 end
 .endc
 

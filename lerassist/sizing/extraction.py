@@ -141,12 +141,16 @@ class Column:
     names:   str = ""
 
 
-def check_tools(kpex):
+def check_kpex(kpex):
     kpex = Path(kpex)
     if not kpex.is_file():
         raise ExtractionError(f"kpex is missing: no file {kpex} ('make kpex' installs it in .kpex)")
     if not os.access(kpex, os.X_OK):
         raise ExtractionError(f"kpex is not executable: {kpex}")
+
+
+def check_tools(kpex):
+    check_kpex(kpex)
     if shutil.which("signoff") is None:
         raise ExtractionError("signoff is not on PATH")
     missing = [str(BUILT / f"{cell}.{kind}") for cell in CELLS for kind in ("gds", "spice")
@@ -161,19 +165,20 @@ def geometry_column(kit, record, record_path):
                   to_float(wiring, fF), None)
 
 
-def joined_schematic(folder):
+def joined_schematic(folder, built=BUILT):
     """The cells' schematics in one file, so that kpex can match devices by name."""
     path = Path(folder) / f"{CELL}_full.spice"
-    path.write_text("".join((BUILT / f"{cell}.spice").read_text() for cell in CELLS))
+    path.write_text("".join((Path(built) / f"{cell}.spice").read_text() for cell in CELLS))
     return path
 
 
-def kpex_column(kit, kpex, folder):
+def kpex_column(kit, kpex, folder, built=BUILT):
     folder = Path(folder)
     output = folder / "kpex"
     log = folder / "kpex.log"
     command = [str(Path(kpex).resolve()), "extract", "--pdk", kit.name,
-               "--gds", str((BUILT / f"{CELL}.gds").resolve()), "--schematic", str(joined_schematic(folder).resolve()),
+               "--gds", str((Path(built) / f"{CELL}.gds").resolve()),
+               "--schematic", str(joined_schematic(folder, built).resolve()),
                "--cell", CELL, "--2.5D", "--blackbox", "y", "--threads", "1", "--out-dir", str(output.resolve())]
     environment = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.root.parent))
 

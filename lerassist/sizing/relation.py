@@ -126,8 +126,12 @@ class Parts:
     wire_nbl: float
 
 
-def relation_terms(kit, record, pairs, corner, vdd, vres, root):
-    """The relation's terms from the extraction's wiring and the devices at the corner."""
+def relation_terms(kit, record, pairs, corner, vdd, vres, root, node_wired=True):
+    """The relation's terms from the extraction's wiring and the devices at the corner.
+
+    Without node_wired the NBL node counts no wiring, which is how the tiler's
+    geometry leaves it, since the geometry covers only the bitline.
+    """
     devices = device_figures(record.write_driver, corner, vdd, root)
     drains = junction_capacitance(record, root, process=corner.process, vdd=vdd,
                                   temp=to_float(corner.temperature, degC), bitline_v=0.0)
@@ -140,7 +144,7 @@ def relation_terms(kit, record, pairs, corner, vdd, vres, root):
     mim      = mim_capacitance(kit, record.boost_cap.mim_side, corner.mim or "typ")
     cboost   = to_float(mim, fF) + coupling(pairs, NODE, BOOST) + coupling(pairs, BITLINE, BOOST)
     wire_bl  = load(pairs, BITLINE, moving)
-    wire_nbl = load(pairs, NODE, moving)
+    wire_nbl = load(pairs, NODE, moving) if node_wired else 0.0
     pulldown = sum(femto(f"pd_{name}") for name in ("cgg", "cgdol", "cgsol", "cjd", "cjs"))
     switch   = sum(femto(f"off_{name}") for name in ("cjd", "cgdol", "cdd"))
 

@@ -10,7 +10,7 @@ BUILD     := build/column16
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup kpex build test checks signoff check budget
+.PHONY: all setup kpex size build test checks signoff check budget
 
 all: setup build
 
@@ -34,6 +34,15 @@ $(KPEX)/installed:
 	python3.12 -m venv $(KPEX)
 	$(KPEX)/bin/pip install --quiet klayout-pex==0.11.1
 	touch $@
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+# Rewrites designs/column16.toml, which is committed; about 8 minutes on
+# eight cores.
+size: setup kpex
+	$(LERASSIST) size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs
 
 # ----------------------------------------------------------------------
 # Build

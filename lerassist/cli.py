@@ -3,11 +3,14 @@
 # ======================================================================
 
 import sys
+from pathlib import Path
 
 import click
 
 from lerassist.kit import KitError
-from lerassist.record import RecordError
+from lerassist.netlist import ROWS
+from lerassist.record import DEFAULT_RECORD, RecordError
+from lerassist.sizing.sizer import CONFIRM_SAMPLES, SEARCH_SAMPLES
 
 BLOCKS = ("column16",)
 
@@ -33,6 +36,83 @@ def build(block, out, record_path):
     for cell, geometry in geometries.items():
         click.echo(f"{cell:13s} {geometry.width:.3f} x {geometry.height:.3f} um "
                    f"({geometry.width * geometry.height:.3f} um2)")
+
+
+PROCESS_NAMES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def supply_range(spec):
+    supplies = [value.m_as("V") for row in spec.rows if not row.stretch for value in row.at.get("vdd", ())]
+    return min(supplies), max(supplies)
+
+
+def size_command(vdd, rows, processes, samples, confirm):
+    command = f"lerassist size --vdd {vdd:g} --rows {rows} --corners {','.join(processes)}"
+    if samples != SEARCH_SAMPLES:
+        command += f" --samples {samples}"
+    if confirm != CONFIRM_SAMPLES:
+        command += f" --confirm {confirm}"
+    return command
+
+
+@main.command()
+@click.option("--vdd", type=float, default=0.9, show_default=True, help="Write supply in V.")
+@click.option("--rows", type=int, default=16, show_default=True, help="Rows of the column.")
+@click.option("--corners", default=",".join(PROCESS_NAMES), show_default=True,
+              help="Processes whose corners the sizer may run.")
+@click.option("--samples", type=int, default=SEARCH_SAMPLES, show_default=True,
+              help="Mismatch samples an edge during the side search.")
+@click.option("--confirm", type=int, default=CONFIRM_SAMPLES, show_default=True,
+              help="Mismatch samples an edge for the chosen side.")
+@click.option("--workers", type=int, default=None, help="ngspice runs at once (default: the free cores).")
+@click.option("--record", "record_path", default=str(DEFAULT_RECORD), show_default=True,
+              help="Sizing record to read and rewrite.")
+@click.option("--scratch", default=None, help="Folder for the scratch build and runs (default: a temporary one).")
+def size(vdd, rows, corners, samples, confirm, workers, record_path, scratch):
+    """Size the NBL switch, the boost_en chain and the MIM side, and rewrite the record."""
+    import tempfile
+
+    from lerassist.kit import load_kit
+    from lerassist.record import read_record, record_text
+    from lerassist.sizing.sizer import AssistStage, SizerError
+    from lerassist.spec import SpecError, read_spec
+
+    def stop(message):
+        click.echo(f"lerassist size: {message}; nothing was written", err=True)
+        sys.exit(1)
+
+    processes = [name.strip() for name in corners.split(",") if name.strip()]
+    unknown = [name for name in processes if name not in PROCESS_NAMES]
+    if unknown or not processes:
+        stop(f"unknown corner {', '.join(unknown) or repr(corners)}; the corners are {', '.join(PROCESS_NAMES)}")
+    if rows != ROWS:
+        stop(f"--rows {rows}: only the {ROWS}-row column is built")
+    if samples < 1 or confirm < 1:
+        stop("--samples and --confirm must be at least 1")
+    try:
+        spec = read_spec()
+        low, high = supply_range(spec)
+        if not low <= vdd <= high:
+            stop(f"--vdd {vdd:g} V is outside the specification's supplies, {low:g} to {high:g} V")
+        kit    = load_kit()
+        record = read_record(record_path)
+        command = size_command(vdd, rows, processes, samples, confirm)
+        with tempfile.TemporaryDirectory(prefix="lerassist_size_") as temporary:
+            stage = AssistStage(kit, spec, record, vdd, processes, scratch or temporary, command,
+                                samples=samples, confirm=confirm, workers=workers, progress=True, say=click.echo)
+            result = stage.run()
+    except (KitError, RecordError, SpecError, SizerError, ValueError) as error:
+        stop(str(error))
+
+    # The record is replaced whole, so that a stop leaves the old one.
+    text = record_text(result.record, command, {"command": command, **result.sizing})
+    target = Path(record_path)
+    partial = target.with_suffix(".partial")
+    partial.write_text(text)
+    partial.replace(target)
+    for key, value in result.sizing.items():
+        click.echo(f"{key:22s} {value:.3f}" if isinstance(value, float) else f"{key:22s} {value}")
+    click.echo(f"{result.runs} ngspice runs, {result.seconds / 60:.1f} min, wrote {target}")
 
 
 # Fault builds run the package from their copy with python -m, because the

@@ -50,7 +50,7 @@ The twelve findings of the first review are listed in the following table.
      - high
      - A halved boost capacitor asks for less than the MIM minimum, so a sizer that refuses stops the fault's build and one that clamps moves row nbl_depth by only 9 mV.
      - The MIM side in the record is the one field that sets the capacitor, and the generator draws what the record says. The halved plate fails row nbl_depth and DRC.
-     - The fault boost_cap_halved with fails = spec:nbl_depth, not built. The chosen side of 1.85 um leaves 45 mV of margin to both limits, and halving the plate area (a 1.31 um side) still meets row nbl_depth, -103.9 mV in the worst of 40 samples at tt_cmin_125 in extracted runs through the project's runner. The 1.31 um half is also above Mim.a and Mim.f, and `signoff run --only drc` on a scratch copy with that side passed all five cells. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
+     - The fault boost_cap_halved with fails = spec:nbl_depth, not built. The side of 1.85 um, which `lerassist size` chose, leaves about 45 mV of margin to both limits, and halving the plate area (a 1.31 um side) still meets row nbl_depth, -103.9 mV in the worst of 40 samples at tt_cmin_125 in extracted runs through the project's runner. The 1.31 um half is also above Mim.a and Mim.f, and `signoff run --only drc` on a scratch copy with that side passed all five cells. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
    * - 7
      - high
      - Dropping CBL from the relation makes the sizer ask for a capacitor below the MIM minimum, which stops the build and is no catch. The fault only makes the capacitor smaller, so it can never break row nbl_floor.
@@ -65,7 +65,7 @@ The twelve findings of the first review are listed in the following table.
      - medium
      - The sizer needed the extraction of a layout built from the record that it was still writing, and make check judged layouts that CI had not built.
      - The sizer runs two passes with a scratch build and its extraction, and check depends on build.
-     - check depends on build in the Makefile. The two-pass sizer and its test are not built yet.
+     - check depends on build in the Makefile. `lerassist size` sizes on the schematic, builds the candidate into a scratch folder, extracts it with signoff extract and sizes again, then builds and extracts the chosen record once more before it writes. tests/test_sizer.py covers its choice rules and its stops, including a failed extraction, which writes nothing.
    * - 10
      - high
      - CI could not end within 60 minutes on two cores at 2 s a column run, with the faults in series at the end.

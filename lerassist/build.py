@@ -68,4 +68,12 @@ def build_column16(out, record_path=None):
     # The column places copies of the cells just written.
     drawn["column16"] = draw_column16(kit, record, drawn)
     write_cell(kit, record, "column16", *drawn["column16"], folder)
+
+    # The bitcell benches take the sized depth from here; a record without
+    # it leaves the file out, so that those benches fail.
+    sized = folder / "sized.spice"
+    sized.unlink(missing_ok=True)
+    if "transient_shallow_mv" in record.sizing:
+        sized.write_text(f"* sized.spice   written by lerassist build from {record.path}\n"
+                         f".param nbl_depth = {record.sizing['transient_shallow_mv'] / 1000:.6g}\n")
     return {cell: geometry for cell, (_, geometry) in drawn.items()}

@@ -43,7 +43,7 @@ class Butterfly:
 # Curve files
 # ----------------------------------------------------------------------
 
-def _number(token):
+def finite_number(token):
     try:
         value = float(token)
     except ValueError:
@@ -69,7 +69,7 @@ def read_curve(path):
         tokens = line.split()
         if not tokens or (not forced and tokens[0].startswith("#")):
             continue
-        values = [_number(token) for token in tokens]
+        values = [finite_number(token) for token in tokens]
         if not seen and all(value is None for value in values):
             seen = True
             continue
@@ -173,7 +173,7 @@ def snm_of_folder(folder, vdd=None):
 # ----------------------------------------------------------------------
 
 def _supply(text, what):
-    value = _number(text)
+    value = finite_number(text)
     if value is None or value <= 0:
         raise SnmError(f"{what} = {text!r} is not a positive supply in volts")
     return value

@@ -24,7 +24,7 @@ The devices, contacts, wells and implants are mirror images about the vertical a
 
 The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of four inverters of 0.30 um length raises boost_en after WE and CSEL. The logic gates have 1.00 um NMOS and 1.50 um PMOS, and the pull-downs and switches are 2.00 um wide. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The pull-downs and switches sit in one strip along the write driver's top edge, next to the bitcells, so that the bitlines end there. The NBL nodes run from that strip down to the boost capacitor on their Metal3 tracks instead. Below the strip, a 0.60 um PMOS on each side holds the bitline that is not written at VDD while the other is written. Without it the written cell reads that bitline down and keeps its own value, which a schematic write at tt, -40 C and 0.9 V showed. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.85 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
 
-The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The widths of the write driver, its delay-chain length and stage count and the MIM side were chosen from sweeps of the write and nbl benches on the extracted column, before the assist sizer exists, and the record says so. The starting values (0.30 and 0.45 um logic, 1.00 um pull-downs and switches, six stages, a 1.36 um MIM) let the select logic take about 0.7 ns after extraction, so the boost started after WE had fallen. Wider logic and four stages start it 1.2 ns after WE at tt and 1.5 ns at ss_m40, when the written bitline has reached ground at every corner, and the 1.85 um side balances the margins of the depth window and the floor.
+The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The logic, pull-down, hold-up and boost-driver widths and the delay-chain length were chosen from sweeps of the write and nbl benches on the extracted column, and `lerassist size` takes them as they stand. The switch width, the stage count and the MIM side are set by the sizer (section 1.6), which chose the values of the sweeps again. The starting values (0.30 and 0.45 um logic, 1.00 um pull-downs and switches, six stages, a 1.36 um MIM) let the select logic take about 0.7 ns after extraction, so the boost started after WE had fallen. Wider logic and four stages start it 1.2 ns after WE at tt and 1.5 ns at ss_m40, when the written bitline has reached ground at every corner, and the 1.85 um side balances the margins of the depth window and the floor.
 
 The sizes of the built cells are listed in the following table. They are printed by `lerassist build column16`.
 
@@ -70,8 +70,10 @@ A write runs as follows, with every time between 50 % points. PRE_N rises 75 ps 
 | Bench | Runs in each sample | Figures |
 | --- | --- | --- |
 | write | both DIN values, word line with WE | failures (sum), delay_ns (each write), min_split_mv |
-| nbl | both DIN values, word line with WE and 300 ps after it | depth_mv, residual_mv and release_mv of each run |
+| nbl | both DIN values, word line with WE and 300 ps after it | depth_mv, residual_mv and release_mv of each run, and for the sizer the NBL node at the precharge (node_mv) and the time from the word line to boost start (boost_wait_ps) |
 | disturb | both DIN values at the latest word-line rise, then CSEL low with WE high and row 15's word line up against DIN opposite to its value, for both values | flips (sum), min_hold_mv |
+
+The bitcell has a bench of its own for the write, benches/write_trip.sp. It sweeps the word line from 0 to VDD in 1 mV steps (DC) with BLB at VDD and BL first at 0 V and then at the sized depth, the record's shallowest transient depth, which `lerassist build` writes into build/column16/sized.spice. lerassist/measure/trip.py takes the trip as the word-line voltage at which Q falls through QB, and prints trip_v and margin_mv (VDD less the trip) for BL at 0 V and trip_nbl_v and margin_nbl_mv for the sized depth. A sweep in which the cell never flips fails. In the schematic bitcell at tt, 27 C and 0.9 V the trip is 692.4 mV at 0 V and 556.4 mV at -145.4 mV, and a transient write with the word line rising 1 mV a ns flipped the cell at 694.1 mV (tests/test_trip.py).
 
 The depth is the written bitline's minimum from boost start, the boost driver output at 90 % of VDD falling, to WE falling. A boost that starts after WE has fallen prints the bitline's level as WE falls. The release is the bitline's minimum from WE falling to the precharge, because the pull-down opens before the switch closes and leaves the bitline floating below its boosted level.
 
@@ -112,6 +114,35 @@ Note that the switch drains the charge that its falling gate couples while it st
 
 At tt_m40 the terms are Cboost 6.893 fF (5.430 fF of MIM), CBL 11.987 fF (7.379 fF of wiring), Cnode 15.902 fF (8.402 fF of wiring), Qsw 0.937 fC and Vres -0.63 mV. The planted fault cbl_dropped leaves CBL out of the denominator, and the check then reports the relation off by 45 %.
 
+### 1.6 Assist sizer
+
+`lerassist size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs` (lerassist/sizing/sizer.py) sets the NBL switch, the length of the boost_en chain and the MIM side, and rewrites designs/column16.toml. The record's first line says that it is generated and by which command, and its table [sizing] holds the figures of the run. The bitcell, precharge and the other write-driver widths are carried over as they stand. The stage works in two passes. The first runs the schematic column with the tiler's bitline wiring added as capacitors to VSS. The second builds the candidate into a scratch folder with the same generators, extracts it with `signoff extract` and sizes again on the extracted netlist. The steps of each pass are listed in the following table.
+
+| Step | Candidates | Condition |
+| --- | --- | --- |
+| switch | the pull-down's width and up in 0.25 um steps | the NBL node within 2 % of VDD of ground when PRE_N falls, at ss_m40 and the sizing supply, both sides and both word-line times |
+| delay chain | 2, 4, 6, 8 or 10 stages | the written bitline at most 2 % of VDD above ground at boost start at the twelve corners of row write_ok, and the boost after the late word line at ff_m40 and ff_125 at 1.32 V |
+| MIM side | from the kit's least square, 1.145 um, to 3 um | the equal margins of the shallow edge (row nbl_depth's low-MIM corner, tt_cmin_125 at 0.9 V) and the deep edge (row nbl_floor's corners at 1.32 V) |
+
+The least candidate that meets its condition is taken. The switch starts at the pull-down's width because the two carry the bitline's discharge in series. The residual is signed, because the opening switch couples the node below ground before the boost driver falls, so that a discharged bitline reads about -30 mV at boost start.
+
+The side is found by scipy's brentq on the difference of the two margins, which grows with the side, starting from the side at which the relation gives equal margins. The search runs 8 mismatch samples an edge in the second pass and 4 in the first, which only places the scratch build. In the second pass the plates of the extracted candidate are edited to each trial side. The grid sides about the result are then run at 40 samples on the same netlist, stepping along the grid until the difference changes sign between neighbours, and the better of the two is taken. The worst sample of 40 at the deep edge is not always among the first 8, so this step can move the side by a few grid steps. The walk keeps one netlist because a rebuilt layout can order its devices anew, which hands the mismatch samples to other devices. In a trial that built each side, the 40-sample margins moved by up to 2 mV between neighbouring sides from 1.835 to 1.87 um. The chosen record is then built and extracted once more, and the 40-sample margins of that build and its klayout-pex extraction are written to the record. A stop leaves the record as it was and says why. This happens for an unknown corner, a supply outside 0.9 to 1.32 V, a row count other than 16, a kit that can't be read, a failed extraction, or a side whose smaller margin is negative.
+
+The run that wrote the committed record used all 8 cores and made 738 ngspice runs in 10.1 minutes. It kept the switch at 2.00 um and the chain at four stages, and it chose the side of 1.85 um that the sweeps had found. Its figures are listed in the following table.
+
+| Figure | Value |
+| --- | --- |
+| MIM side, one half | 1.85 um, 5.430 fF at cap_typ |
+| CBL from the tiler's geometry, klayout-pex 2.5D and signoff extract | 12.444, 11.498 and 12.463 fF |
+| Cnode from klayout-pex 2.5D and signoff extract | 16.755 and 17.308 fF |
+| relation, shallow edge and deep edge | -188.5 and -300.7 mV |
+| nbl bench, shallowest at the shallow edge | -145.4 mV, tt_cmin_125 at 0.9 V, sample 10 |
+| nbl bench, deepest at the deep edge | -255.5 mV, ff_m40 at 1.32 V, sample 19 |
+| margin to row nbl_depth (-100 mV) | 45.4 mV |
+| margin to row nbl_floor (-300 mV) | 44.5 mV |
+
+CBL and Cnode hold the wiring of each extraction and the devices from an operating point at tt_cmin_125 with the bitline at 0 V. The relation describes a boost with every word line low, so it lies about 45 mV deeper than the bench, in which the written cell holds the bitline up. The two transient figures are those that sign-off reports for rows nbl_depth and nbl_floor on the built column.
+
 ## 2 Tools
 
 The project needs the following tools on the machine. The sign-off command `signoff` judges what the project builds. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the rows of signoff/pending.
@@ -134,6 +165,7 @@ The commands are given in the following table.
 | --- | --- |
 | `make` | sets up the Python environment in .venv and builds column16's cells into build/column16 |
 | `make check` | builds, creates the klayout-pex environment, runs the unit tests and the own checks, and runs `signoff run signoff/column16.toml` whole |
+| `make size` | runs `lerassist size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs` and rewrites designs/column16.toml, about 11 minutes on eight cores |
 | `make budget` | runs one column bench and the whole sign-off on cores 0 and 1 and prints the CPU time, memory, run count and wall time with the run that made each |
 
 `lerassist build column16 --out build/` writes CELL.gds, CELL.spice, CELL.lef and the generator's geometry record CELL.json of each cell into build/column16. The own checks of `make check` are the mirror check of the bitcell and of the precharge cell, the wide-line spacing of Metal1 to Metal5 and TopMetal2 on every built cell (`python -m lerassist.checks.rules wide-space`), the LU.b substrate-tie distance on column16 (`lu-b`) and the matching features of column16 (`python -m lerassist.checks.features column`). The test command of CI is `make check`, called by .ci/run, which prints signoff/pending at its end.

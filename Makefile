@@ -39,7 +39,7 @@ $(KPEX)/installed:
 # Sizing
 # ----------------------------------------------------------------------
 
-# Rewrites designs/column16.toml, which is committed; about 8 minutes on
+# Rewrites designs/column16.toml, which is committed; about 16 minutes on
 # eight cores.
 size: setup kpex
 	$(LERASSIST) size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs

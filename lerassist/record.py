@@ -24,8 +24,9 @@ FIELDS = {
 }
 
 # Figures that lerassist size writes beside the sizes; build reads none of them.
-SIZING_TEXT    = {"command", "extraction", "transient_shallow_at", "transient_deep_at"}
-SIZING_NUMBERS = {"cbl_geometry_ff", "cbl_extraction_ff", "cbl_signoff_ff", "cnode_extraction_ff",
+SIZING_TEXT    = {"command", "extraction", "transient_shallow_at", "transient_deep_at", "snm_at", "delay_at"}
+SIZING_NUMBERS = {"cell_ratio", "pullup_ratio", "bitcell_area_um2", "snm_mv", "snm_3sigma_mv", "delay_ns",
+                  "cbl_geometry_ff", "cbl_extraction_ff", "cbl_signoff_ff", "cnode_extraction_ff",
                   "cnode_signoff_ff", "cboost_ff", "relation_shallow_mv", "relation_deep_mv",
                   "transient_shallow_mv", "transient_deep_mv", "margin_nbl_depth_mv", "margin_nbl_floor_mv",
                   "samples"}

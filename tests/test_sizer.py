@@ -343,6 +343,9 @@ def test_bad_sizing_field_fails(tmp_path, sizing, message):
     (["--vdd", "0.89"],         "--vdd 0.89 V is outside the specification's supplies, 0.9 to 1.32 V"),
     (["--rows", "15"],          "--rows 15: only the 16-row column is built"),
     (["--rows", "17"],          "--rows 17: only the 16-row column is built"),
+    (["--stages", "assist,cell"], "the stages are cell, assist, in that order"),
+    (["--stages", "nokit"],     "the stages are cell, assist, in that order"),
+    (["--confirm", "1"],        "--confirm at least 2"),
 ])
 def test_size_stops_before_writing(tmp_path, monkeypatch, arguments, message):
     copy = tmp_path / "column16.toml"

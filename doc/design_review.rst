@@ -25,7 +25,7 @@ The twelve findings of the first review are listed in the following table.
      - high
      - The NBL switch injects its channel and overlap charge when it opens, so the bitline and the NBL node go deeper than the plain charge-sharing relation, by 15 % and 29 % with a 2 um switch at tt and 0.9 V.
      - The relation gains a switch-charge term from an operating-point run, the switch and boost driver are sized before Cboost, and the relation check compares both nodes with the same wire capacitance.
-     - Unit tests of lerassist/sizing/assist.py against a hand calculation, and the relation check (python -m lerassist.sizing.relation), which compares the bitline and NBLT with the relation on the sign-off extraction. Its switch charge counts only what the gate edge couples below the switch's threshold, because the switch drains the rest while it conducts. At tt_m40 the relation is off by 4.8 %. Sizing the switch and driver before Cboost belongs to the assist sizer, which is not built yet.
+     - Unit tests of lerassist/sizing/assist.py against a hand calculation, and the relation check (python -m lerassist.sizing.relation), which compares the bitline and NBLT with the relation on the sign-off extraction. Its switch charge counts only what the gate edge couples below the switch's threshold, because the switch drains the rest while it conducts. At tt_m40 the relation is off by 6.7 %. `lerassist size` sizes the switch and the delay chain before the MIM side.
    * - 2
      - high
      - With the word line up, the flipped cell's access device and pull-down carry current into the negative bitline and clamp it, so a capacitor sized from the relation leaves row nbl_depth short.
@@ -50,17 +50,17 @@ The twelve findings of the first review are listed in the following table.
      - high
      - A halved boost capacitor asks for less than the MIM minimum, so a sizer that refuses stops the fault's build and one that clamps moves row nbl_depth by only 9 mV.
      - The MIM side in the record is the one field that sets the capacitor, and the generator draws what the record says. The halved plate fails row nbl_depth and DRC.
-     - The fault boost_cap_halved with fails = spec:nbl_depth, not built. The side of 1.85 um, which `lerassist size` chose, leaves about 45 mV of margin to both limits, and halving the plate area (a 1.31 um side) still meets row nbl_depth, -103.9 mV in the worst of 40 samples at tt_cmin_125 in extracted runs through the project's runner. The 1.31 um half is also above Mim.a and Mim.f, and `signoff run --only drc` on a scratch copy with that side passed all five cells. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
+     - The fault boost_cap_halved with fails = spec:nbl_depth, not built. The side of 1.96 um, which `lerassist size` chose, leaves about 43 to 45 mV of margin to both limits, and halving the plate area (a 1.385 um side) still meets row nbl_depth, -104.3 mV in the worst of 40 samples at tt_cmin_125 in extracted runs through the project's runner. The 1.385 um half is also above Mim.a and Mim.f, and `signoff run --only drc` on a scratch copy with that side passed all five cells. The NBL node carries 17.3 fF, 8.4 fF of it on the Metal3 track from the switch strip to the capacitor, which is what keeps the capacitor this large. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
    * - 7
      - high
      - Dropping CBL from the relation makes the sizer ask for a capacitor below the MIM minimum, which stops the build and is no catch. The fault only makes the capacitor smaller, so it can never break row nbl_floor.
      - One fault entry applies the patch and runs the relation check alone as its command, with the check's message as the catch.
-     - The fault cbl_dropped as a command entry, which extracts the faulted copy and runs the relation check at tt_m40. It reports the relation off by 45 %.
+     - The fault cbl_dropped as a command entry, which extracts the faulted copy and runs the relation check at tt_m40. It reports the relation off by 47 %.
    * - 8
      - high
      - A two- or threefold pull-up still writes at sf_m40, so a small patch is missed, and a write that never crosses voided the run through its crossing measure.
      - The patch width is the smallest that fails the worst sample at sf_m40, found by a run. Failures come from the cell levels at the end of the run, and the crossing measure is in may_fail.
-     - The fault pullup_widened with fails = spec:write_ok at a pull-up of 0.49 um, found by extracted write runs at sf_m40 over 40 samples and confirmed by signoff sim, with the widths that were run listed in the patch's first lines. The failing samples do not grow steadily with the width (0.49 um fails one sample and 0.495 um none), so a width below 0.49 um that was not run may fail too. The write bench takes its failures from the cell levels at the end of each write and lists its crossing measures in may_fail.
+     - The fault pullup_widened with fails = spec:write_ok at a pull-up of 0.60 um (0.20 um in the record), found by extracted write runs at sf_m40 over 40 samples and confirmed by signoff sim, with the widths that were run listed in the patch's first lines. Every 5 nm step from 0.555 to 0.595 um wrote all 40 samples, and widths below 0.555 um were run only at 0.40, 0.45, 0.50 and 0.55 um, so an untried width below 0.555 um may fail too. The write bench takes its failures from the cell levels at the end of each write and lists its crossing measures in may_fail.
    * - 9
      - medium
      - The sizer needed the extraction of a layout built from the record that it was still writing, and make check judged layouts that CI had not built.

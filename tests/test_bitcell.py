@@ -10,7 +10,7 @@ import pytest
 from lerassist.layout.bitcell import draw_bitcell
 from lerassist.netlist import BITCELL_PORTS
 from lerassist.record import read_record
-from lerassist.units import Quantity, um
+from lerassist.units import Quantity, to_float, um
 from lerassist.views.lef import lef_text
 
 
@@ -35,16 +35,20 @@ def labels(canvas, layer):
 # ----------------------------------------------------------------------
 
 def test_channels_match_the_record(kit):
-    canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+    sizes = read_record().bitcell
+    canvas, geometry = draw_bitcell(kit, sizes)
     found = gates(canvas)
-    assert [(w, l) for w, l, _ in found] == sorted([(0.2, 0.13)] * 2 + [(0.3, 0.13)] * 2 + [(0.15, 0.13)] * 2)
+    recorded = [(round(to_float(width, um), 3), round(to_float(length, um), 3))
+                for width, length in ((sizes.access_w, sizes.access_l), (sizes.pulldown_w, sizes.pulldown_l),
+                                      (sizes.pullup_w, sizes.pullup_l))]
+    assert [(w, l) for w, l, _ in found] == sorted(recorded * 2)
     for _, _, centre in found:
         assert any(abs((geometry.width - centre) - other) < 1e-6 for _, _, other in found)
 
 
 def test_other_sizes_are_drawn_as_recorded(kit):
     sizes = dataclasses.replace(read_record().bitcell, pulldown_w=Quantity(0.40, um),
-                                access_w=Quantity(0.25, um), access_l=Quantity(0.15, um))
+                                access_w=Quantity(0.25, um), access_l=Quantity(0.15, um), pullup_w=Quantity(0.15, um))
     canvas, _ = draw_bitcell(kit, sizes)
     assert [(w, l) for w, l, _ in gates(canvas)] == sorted(
         [(0.25, 0.15)] * 2 + [(0.4, 0.13)] * 2 + [(0.15, 0.13)] * 2)
@@ -129,7 +133,7 @@ def test_other_sizes_pass_the_mirror_check_with_their_window(kit, tmp_path):
     from lerassist.checks.features import mirror_findings
 
     sizes = dataclasses.replace(read_record().bitcell, pulldown_w=Quantity(0.40, um),
-                                access_w=Quantity(0.25, um), access_l=Quantity(0.15, um))
+                                access_w=Quantity(0.25, um), access_l=Quantity(0.15, um), pullup_w=Quantity(0.15, um))
     canvas, geometry = draw_bitcell(kit, sizes)
     canvas.write(tmp_path / "bitcell.gds")
     assert mirror_findings(tmp_path / "bitcell.gds", window=geometry.crossing_window, kit=kit) == []

@@ -309,11 +309,15 @@ def test_command_cell_absent(draw, capsys):
 # ----------------------------------------------------------------------
 # Drawn bitcell and its geometry record
 # ----------------------------------------------------------------------
-# The generator used to report a band across the whole cell between these
-# heights, which hid any one-sided metal beside the bitlines.
+# The generator used to report a band across the whole cell, from the
+# crossing's bottom to 35 nm above its top, which hid any one-sided metal
+# beside the bitlines.
 
-OLD_BAND_BOTTOM = 0.68
-OLD_BAND_TOP    = 1.295
+OLD_BAND_RISE = 0.035
+
+
+def old_band(geometry):
+    return (0.0, geometry.crossing_window[1], geometry.width, geometry.crossing_window[3] + OLD_BAND_RISE)
 
 
 @pytest.fixture
@@ -347,7 +351,7 @@ def test_generator_window_passes(built, kit):
 
 def test_old_band_is_caught(built, kit):
     gds, _, geometry = built()
-    findings = mirror_findings(gds, window=(0.0, OLD_BAND_BOTTOM, geometry.width, OLD_BAND_TOP), kit=kit)
+    findings = mirror_findings(gds, window=old_band(geometry), kit=kit)
     assert {finding.layer for finding in findings} == {"window"}
     assert {finding.detail.split()[0] for finding in findings} == {"left", "right", "top"}
 
@@ -359,7 +363,8 @@ def test_one_sided_bitline_stub_fails(built, kit, side):
     stub = (bitline_right, 0.80, bitline_right + 0.10, 1.00)
     if side == "BLB":
         stub = (geometry.width - stub[2], stub[1], geometry.width - stub[0], stub[3])
-    assert OLD_BAND_BOTTOM < stub[1] < stub[3] < OLD_BAND_TOP
+    band = old_band(geometry)
+    assert band[1] < stub[1] < stub[3] < band[3]
 
     gds, _, geometry = built([("Metal2", stub)])
     findings = mirror_findings(gds, window=geometry.crossing_window, kit=kit)

@@ -52,8 +52,8 @@ def write(tmp_path, text):
 def test_committed_record_reads():
     sizes = read_record().bitcell
     assert sizes.pulldown_w.m_as(um) == pytest.approx(0.30)
-    assert sizes.access_w.m_as(um) == pytest.approx(0.20)
-    assert sizes.pullup_w.m_as(um) == pytest.approx(0.15)
+    assert sizes.access_w.m_as(um) == pytest.approx(0.30)
+    assert sizes.pullup_w.m_as(um) == pytest.approx(0.20)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -124,4 +124,4 @@ def test_schematic_has_six_devices_and_no_multiplier():
     assert " m=" not in text
     assert sum("sg13_lv_pmos" in line for line in devices) == 2
     assert "XPDL Q QB VSS VSS sg13_lv_nmos w=0.300u l=0.130u" in devices
-    assert "XPUR QB Q VDD VDD sg13_lv_pmos w=0.150u l=0.130u" in devices
+    assert "XPUR QB Q VDD VDD sg13_lv_pmos w=0.200u l=0.130u" in devices

@@ -16,52 +16,52 @@ The cells built so far are listed in the following table. Each is signed off on 
 
 ### 1.1 Bitcell
 
-The bitcell is 3.670 um wide and 2.455 um high, 9.01 um2 as `lerassist build column16` prints it. This is above the stretch row bitcell_area (at most 5 um2), which sign-off prints as missed. Its pull-down, access and pull-up transistors are 0.30, 0.20 and 0.15 um wide at 0.13 um length. These are the starting point taken from the plan's bitcell scan until the cell sizer exists. The p-tap and n-tap strip lies along the top edge, so that a row mirrored about that edge shares it. BL and BLB run on Metal2 at the cell's sides, and VSS joins both halves on a Metal2 bar over the tie strip.
+The bitcell is 3.670 um wide and 2.425 um high, 8.90 um2 as `lerassist build column16` prints it. This is above the stretch row bitcell_area (at most 5 um2), which sign-off prints as missed. Its pull-down, access and pull-up transistors are 0.30, 0.30 and 0.20 um wide at 0.13 um length, as the cell stage of `lerassist size` chose them (section 1.7). The p-tap and n-tap strip lies along the top edge, so that a row mirrored about that edge shares it. BL and BLB run on Metal2 at the cell's sides, and VSS joins both halves on a Metal2 bar over the tie strip.
 
 The devices, contacts, wells and implants are mirror images about the vertical axis. The cross-couple wiring is the one exception, because a latch that equals its own mirror would join Q to QB on the axis. Q therefore crosses on Metal1 at the gate-contact row and QB on Metal2. The generator reports the box of that wiring as the crossing window, and the mirror check refuses a window that is larger than the crossing on any side.
 
 ### 1.2 Periphery
 
-The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of four inverters of 0.30 um length raises boost_en after WE and CSEL. The logic gates have 1.00 um NMOS and 1.50 um PMOS, and the pull-downs and switches are 2.00 um wide. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The pull-downs and switches sit in one strip along the write driver's top edge, next to the bitcells, so that the bitlines end there. The NBL nodes run from that strip down to the boost capacitor on their Metal3 tracks instead. Below the strip, a 0.60 um PMOS on each side holds the bitline that is not written at VDD while the other is written. Without it the written cell reads that bitline down and keeps its own value, which a schematic write at tt, -40 C and 0.9 V showed. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.85 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
+The precharge cell holds two 0.60 um precharge PMOS and a 0.40 um equalise PMOS on the axis, all gated by PRE_N, and it equals its own mirror image. The write driver selects the side from DIN, WE and CSEL, pulls the bitline that receives a 0 down to its NBL node, and holds each NBL node at VSS through its switch. A chain of four inverters of 0.30 um length raises boost_en after WE and CSEL. The logic gates have 1.00 um NMOS and 1.50 um PMOS, and the pull-downs and switches are 2.00 um wide. On the selected side the switch gate falls first and the boost driver falls two inverter delays later, so the switch is open before the capacitor couples the node below ground. The two sides are mirror images, and the shared logic lies in a band of its own. The pull-downs and switches sit in one strip along the write driver's top edge, next to the bitcells, so that the bitlines end there. The NBL nodes run from that strip down to the boost capacitor on their Metal3 tracks instead. Below the strip, a 0.60 um PMOS on each side holds the bitline that is not written at VDD while the other is written. Without it the written cell reads that bitline down and keeps its own value, which a schematic write at tt, -40 C and 0.9 V showed. The boost capacitor stacks a dummy, the half of NBLT, the half of NBLC and a second dummy along the column. Each plate is a 1.96 um cap_cmim square with its top plate on the NBL node and its bottom plate on the driver, and both plates of each dummy are tied to VSS.
 
-The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The logic, pull-down, hold-up and boost-driver widths and the delay-chain length were chosen from sweeps of the write and nbl benches on the extracted column, and `lerassist size` takes them as they stand. The switch width, the stage count and the MIM side are set by the sizer (section 1.6), which chose the values of the sweeps again. The starting values (0.30 and 0.45 um logic, 1.00 um pull-downs and switches, six stages, a 1.36 um MIM) let the select logic take about 0.7 ns after extraction, so the boost started after WE had fallen. Wider logic and four stages start it 1.2 ns after WE at tt and 1.5 ns at ss_m40, when the written bitline has reached ground at every corner, and the 1.85 um side balances the margins of the depth window and the floor.
+The NBL and boost nets cross from the write driver to the boost capacitor on four Metal3 tracks, 0.25 um wide at 0.7 and 1.5 um from each edge. The logic, pull-down, hold-up and boost-driver widths and the delay-chain length were chosen from sweeps of the write and nbl benches on the extracted column, and `lerassist size` takes them as they stand. The switch width, the stage count and the MIM side are set by the sizer (section 1.6), which chose the values of the sweeps again. The starting values (0.30 and 0.45 um logic, 1.00 um pull-downs and switches, six stages, a 1.36 um MIM) let the select logic take about 0.7 ns after extraction, so the boost started after WE had fallen. Wider logic and four stages start it 1.2 ns after WE at tt and 1.5 ns at ss_m40, when the written bitline has reached ground at every corner. The sweeps balanced the margins of the depth window and the floor at a 1.85 um side for the starting bitcell, and the sizer at 1.96 um for the bitcell of section 1.7, whose wider access devices add 1.4 fF to CBL.
 
 The sizes of the built cells are listed in the following table. They are printed by `lerassist build column16`.
 
 | Cell | Width (um) | Height (um) | Area (um2) |
 | --- | --- | --- | --- |
-| bitcell | 3.670 | 2.455 | 9.010 |
+| bitcell | 3.670 | 2.425 | 8.900 |
 | precharge | 3.670 | 2.425 | 8.900 |
 | write_driver | 3.670 | 44.225 | 162.306 |
-| boost_cap | 3.670 | 19.600 | 71.932 |
-| column16 | 3.670 | 105.530 | 387.295 |
+| boost_cap | 3.670 | 20.040 | 73.547 |
+| column16 | 3.670 | 105.490 | 387.148 |
 
-Sign-off extraction reports each half as a cap_cmim of w = l = 1.85 um with its top plate first. The kit's model gives 1.5 fF/um2 of plate area and 0.04 fF/um of perimeter at cap_typ, so a half is 5.430 fF, and the cap corners bcs and wcs scale the area term to give 4.917 and 5.943 fF. In the sign-off extraction of write_driver, each bitline carries 1.06 fF of wiring and the NBL nodes 8.08 fF (NBLT) and 7.39 fF (NBLC), most of it on the NBL track that runs the height of the cell.
+Sign-off extraction reports each half as a cap_cmim of w = l = 1.96 um with its top plate first. The kit's model gives 1.5 fF/um2 of plate area and 0.04 fF/um of perimeter at cap_typ, so a half is 6.076 fF, and the cap corners bcs and wcs scale the area term to give 5.500 and 6.652 fF. In the sign-off extraction of write_driver, each bitline carries 1.06 fF of wiring and the NBL nodes 8.08 fF (NBLT) and 7.39 fF (NBLC), most of it on the NBL track that runs the height of the cell.
 
 ### 1.3 Column
 
 column16 stacks, from its bottom edge, the boost capacitor, the write driver, the sixteen bitcell rows and the precharge cell. Row 0 lies next to the write driver, and every odd row is mirrored about its tie edge, so that two rows share a tie side. The placed cells carry no labels of their own, and the column labels its ports in its top cell. The write driver's Metal4 straps run the height of the column, VSS at 0.205 and 3.465 um and VDD on the axis, and every row and the precharge cell drop to them through via stacks.
 
-The bitline runs on Metal2 from the write driver's strip to the precharge cell, 45.1 um in all. `python -m lerassist.sizing.cbl` takes its capacitance from the drawn column, with the coefficients of the kit's Magic technology file for every layer within the halo and an operating-point run of the devices on the bitline at tt, 0.9 V and 27 C. Its parts are listed in the following table.
+The bitline runs on Metal2 from the write driver's strip to the precharge cell, 44.6 um in all. `python -m lerassist.sizing.cbl` takes its capacitance from the drawn column, with the coefficients of the kit's Magic technology file for every layer within the halo and an operating-point run of the devices on the bitline at tt, 0.9 V and 27 C. Its parts are listed in the following table.
 
 | Part | CBL (fF) |
 | --- | --- |
-| wiring, from the drawn shapes | 7.658 |
-| access-device drains, sixteen | 2.964 |
+| wiring, from the drawn shapes | 7.690 |
+| access-device drains, sixteen | 4.322 |
 | precharge, equalise and hold-up drains | 1.411 |
 | write pull-down drain | 1.712 |
-| total | 13.745 |
+| total | 15.134 |
 
-The sign-off extraction of the built column puts 7.677 fF of wiring on BL, and a test holds the two wiring figures to 0.5 %.
+The sign-off extraction of the built column puts 7.711 fF of wiring on BL, and a test holds the two wiring figures to 0.5 %.
 
 `python -m lerassist.sizing.extraction` prints the wiring of BL and NBLT from three extractions side by side. klayout-pex 0.11.1 with its 2.5D engine runs on column16 in about 80 s on one core, in its own Python 3.12 environment .kpex that `make kpex` creates, and keeps the MIM as a cap_cmim device. The figures of the built column are listed in the following table, in fF.
 
 | Net | Tiler's geometry | klayout-pex 2.5D | signoff extract (Magic) |
 | --- | --- | --- | --- |
-| BL | 7.658 | 6.713 | 7.677 |
-| NBLT, without its wiring to BOOSTT | not built | 9.080 | 9.633 |
+| BL | 7.690 | 6.751 | 7.711 |
+| NBLT, without its wiring to BOOSTT | not built | 9.120 | 9.665 |
 
-klayout-pex finds 12.6 % less on BL than Magic, and a test holds it within 20 % of the sign-off figure.
+klayout-pex finds 12.4 % less on BL than Magic, and a test holds it within 20 % of the sign-off figure.
 
 ### 1.4 Write timing and benches
 
@@ -73,21 +73,23 @@ A write runs as follows, with every time between 50 % points. PRE_N rises 75 ps 
 | nbl | both DIN values, word line with WE and 300 ps after it | depth_mv, residual_mv and release_mv of each run, and for the sizer the NBL node at the precharge (node_mv) and the time from the word line to boost start (boost_wait_ps) |
 | disturb | both DIN values at the latest word-line rise, then CSEL low with WE high and row 15's word line up against DIN opposite to its value, for both values | flips (sum), min_hold_mv |
 
-The bitcell has a bench of its own for the write, benches/write_trip.sp. It sweeps the word line from 0 to VDD in 1 mV steps (DC) with BLB at VDD and BL first at 0 V and then at the sized depth, the record's shallowest transient depth, which `lerassist build` writes into build/column16/sized.spice. lerassist/measure/trip.py takes the trip as the word-line voltage at which Q falls through QB, and prints trip_v and margin_mv (VDD less the trip) for BL at 0 V and trip_nbl_v and margin_nbl_mv for the sized depth. A sweep in which the cell never flips fails. In the schematic bitcell at tt, 27 C and 0.9 V the trip is 692.4 mV at 0 V and 556.4 mV at -145.4 mV, and a transient write with the word line rising 1 mV a ns flipped the cell at 694.1 mV (tests/test_trip.py).
+The bitcell has a bench of its own for the write, benches/write_trip.sp. It sweeps the word line from 0 to VDD in 1 mV steps (DC) with BLB at VDD and BL first at 0 V and then at the sized depth, the record's shallowest transient depth, which `lerassist build` writes into build/column16/sized.spice. lerassist/measure/trip.py takes the trip as the word-line voltage at which Q falls through QB, and prints trip_v and margin_mv (VDD less the trip) for BL at 0 V and trip_nbl_v and margin_nbl_mv for the sized depth. A sweep in which the cell never flips fails. In the schematic bitcell at tt, 27 C and 0.9 V the trip is 658.4 mV at 0 V and 521.4 mV at -144.9 mV, and a transient write with the word line rising 1 mV a ns flipped the cell at 659.1 mV (tests/test_trip.py).
 
 The depth is the written bitline's minimum from boost start, the boost driver output at 90 % of VDD falling, to WE falling. A boost that starts after WE has fallen prints the bitline's level as WE falls. The release is the bitline's minimum from WE falling to the precharge, because the pull-down opens before the switch closes and leaves the bitline floating below its boosted level.
 
-The rows measured after extraction with the sizes of the record are listed in the following table. They come from the `signoff run signoff/column16.toml` of a CI run on a clean clone at commit f37ec61, with 40 samples at every corner that a row names.
+The rows measured after extraction with the sizes of the record are listed in the following table. They come from a whole `signoff run signoff/column16.toml` on the working tree that became the commit which wrote this table, with 40 samples at every corner that a row names. The read rows are measured on the extracted bitcell.
 
 | Row | Limit | Worst figure | Corner and sample | Range of all values | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| nbl_depth | -250 to -100 mV | -145.4 mV | tt_cmin_125, sample 10 | -168.0 to -145.4 mV | met |
-| nbl_floor | at least -300 mV | -255.5 mV | ff_m40 at 1.32 V, sample 19 | -255.5 to -224.1 mV | met |
+| nbl_depth | -250 to -100 mV | -144.9 mV | tt_cmin_125, sample 11 | -169.4 to -144.9 mV | met |
+| nbl_floor | at least -300 mV | -257.1 mV | ff_m40 at 1.32 V, sample 10 | -257.1 to -226.3 mV | met |
 | write_ok | 0 | 0 | every sample | 0 in all 480 | met |
-| write_delay | at most 1.5 ns | 1.064 ns | ss_m40, sample 40 | 0.818 to 1.064 ns | met |
-| disturb | 0 flips | 0, with min_hold_mv 751.3 at 0.9 V and 1080.2 at 1.32 V | ff_125, sample 38, at both supplies | 0 in all 960 | met |
+| write_delay | at most 1.5 ns | 1.052 ns | ss_m40, sample 23 | 0.798 to 1.052 ns | met |
+| disturb | 0 flips | 0, with min_hold_mv 733.4 at 0.9 V and 1038.9 at 1.32 V | ff_125, samples 16 and 26 | 0 in all 960 | met |
+| snm | at least 120 mV | 146.7 mV | fs_125, no mismatch | 146.7 to 250.9 mV | met |
+| snm_3sigma | at least 50 mV | 109.8 mV | fs_125, 40 samples | 109.8 to 272.7 mV | met |
 
-The smaller of the two margins of the NBL window is therefore 44.5 mV to the floor at ff_m40 and 1.32 V, against 45.4 mV to the shallow limit at tt_cmin_125.
+The smaller of the two margins of the NBL window is therefore 42.9 mV to the floor at ff_m40 and 1.32 V, against 44.9 mV to the shallow limit at tt_cmin_125. The four planted faults were caught in the same run, cbl_dropped with the relation off by 47 % and pullup_widened with 2 failures at sf_m40, sample 12.
 
 `make budget` at commit f37ec61 ran on cores 0 and 1 while a CI run held the other six. It measured one write run on the extracted netlist at ss_m40, sample 1, at 2.30 s of CPU and 46 MB of memory, and the whole sign-off at 80.1 minutes of wall time over 2652 simulation runs, the planted faults included. Both miss their budgets of 1 s a run and 60 minutes on two cores. About 1 s of each run is ngspice expanding the kit's device subcircuits before it simulates, and the fault pullup_widened repeats the 480 runs of row write_ok on one core. The CI run of the same commit took 36 minutes on six cores.
 
@@ -107,16 +109,16 @@ Note that the switch drains the charge that its falling gate couples while it st
 
 | Corner | Relation | Bitline | NBLT | Off by | Bitline, word line up |
 | --- | --- | --- | --- | --- | --- |
-| tt_m40 | -205.5 mV | -215.7 mV | -216.0 mV | 4.8 % | -152.5 mV |
-| tt_125 | -198.9 mV | -203.0 mV | -203.4 mV | 2.2 % | -155.3 mV |
-| ss_m40 | -196.8 mV | -205.8 mV | -206.1 mV | 4.5 % | -196.9 mV |
-| ff_m40 | -213.4 mV | -224.6 mV | -224.7 mV | 5.0 % | -164.0 mV |
+| tt_m40 | -208.9 mV | -223.7 mV | -224.0 mV | 6.7 % | -152.6 mV |
+| tt_125 | -202.4 mV | -210.6 mV | -211.1 mV | 4.1 % | -157.0 mV |
+| ss_m40 | -199.5 mV | -213.3 mV | -213.6 mV | 6.6 % | -206.0 mV |
+| ff_m40 | -217.6 mV | -233.2 mV | -233.2 mV | 6.7 % | -164.9 mV |
 
-At tt_m40 the terms are Cboost 6.893 fF (5.430 fF of MIM), CBL 11.987 fF (7.379 fF of wiring), Cnode 15.902 fF (8.402 fF of wiring), Qsw 0.937 fC and Vres -0.63 mV. The planted fault cbl_dropped leaves CBL out of the denominator, and the check then reports the relation off by 45 %.
+At tt_m40 the terms are Cboost 7.564 fF (6.076 fF of MIM), CBL 13.606 fF (7.413 fF of wiring), Cnode 15.935 fF (8.435 fF of wiring), Qsw 0.937 fC and Vres -0.56 mV. The planted fault cbl_dropped leaves CBL out of the denominator, and the check then reports the relation off by 47 %.
 
 ### 1.6 Assist sizer
 
-`lerassist size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs` (lerassist/sizing/sizer.py) sets the NBL switch, the length of the boost_en chain and the MIM side, and rewrites designs/column16.toml. The record's first line says that it is generated and by which command, and its table [sizing] holds the figures of the run. The bitcell, precharge and the other write-driver widths are carried over as they stand. The stage works in two passes. The first runs the schematic column with the tiler's bitline wiring added as capacitors to VSS. The second builds the candidate into a scratch folder with the same generators, extracts it with `signoff extract` and sizes again on the extracted netlist. The steps of each pass are listed in the following table.
+`lerassist size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs` runs the cell stage (section 1.7) and then the assist stage (lerassist/sizing/sizer.py), and rewrites designs/column16.toml. The assist stage sets the NBL switch, the length of the boost_en chain and the MIM side. The record's first line says that it is generated and by which command, and its table [sizing] holds the figures of the run. The precharge and the other write-driver widths are carried over as they stand. `--stages assist` runs the assist stage alone on the record's bitcell. The assist stage works in two passes. The first runs the schematic column with the tiler's bitline wiring added as capacitors to VSS. The second builds the candidate into a scratch folder with the same generators, extracts it with `signoff extract` and sizes again on the extracted netlist. The steps of each pass are listed in the following table.
 
 | Step | Candidates | Condition |
 | --- | --- | --- |
@@ -128,20 +130,42 @@ The least candidate that meets its condition is taken. The switch starts at the 
 
 The side is found by scipy's brentq on the difference of the two margins, which grows with the side, starting from the side at which the relation gives equal margins. The search runs 8 mismatch samples an edge in the second pass and 4 in the first, which only places the scratch build. In the second pass the plates of the extracted candidate are edited to each trial side. The grid sides about the result are then run at 40 samples on the same netlist, stepping along the grid until the difference changes sign between neighbours, and the better of the two is taken. The worst sample of 40 at the deep edge is not always among the first 8, so this step can move the side by a few grid steps. The walk keeps one netlist because a rebuilt layout can order its devices anew, which hands the mismatch samples to other devices. In a trial that built each side, the 40-sample margins moved by up to 2 mV between neighbouring sides from 1.835 to 1.87 um. The chosen record is then built and extracted once more, and the 40-sample margins of that build and its klayout-pex extraction are written to the record. A stop leaves the record as it was and says why. This happens for an unknown corner, a supply outside 0.9 to 1.32 V, a row count other than 16, a kit that can't be read, a failed extraction, or a side whose smaller margin is negative.
 
-The run that wrote the committed record used all 8 cores and made 738 ngspice runs in 10.1 minutes. It kept the switch at 2.00 um and the chain at four stages, and it chose the side of 1.85 um that the sweeps had found. Its figures are listed in the following table.
+The assist stage of the run that wrote the committed record kept the switch at 2.00 um and the chain at four stages, and it chose a side of 1.96 um for the bitcell of section 1.7. Its figures are listed in the following table.
 
 | Figure | Value |
 | --- | --- |
-| MIM side, one half | 1.85 um, 5.430 fF at cap_typ |
-| CBL from the tiler's geometry, klayout-pex 2.5D and signoff extract | 12.444, 11.498 and 12.463 fF |
-| Cnode from klayout-pex 2.5D and signoff extract | 16.755 and 17.308 fF |
-| relation, shallow edge and deep edge | -188.5 and -300.7 mV |
-| nbl bench, shallowest at the shallow edge | -145.4 mV, tt_cmin_125 at 0.9 V, sample 10 |
-| nbl bench, deepest at the deep edge | -255.5 mV, ff_m40 at 1.32 V, sample 19 |
-| margin to row nbl_depth (-100 mV) | 45.4 mV |
-| margin to row nbl_floor (-300 mV) | 44.5 mV |
+| MIM side, one half | 1.96 um, 6.076 fF at cap_typ |
+| CBL from the tiler's geometry, klayout-pex 2.5D and signoff extract | 14.120, 13.181 and 14.141 fF |
+| Cnode from klayout-pex 2.5D and signoff extract | 16.795 and 17.340 fF |
+| relation, shallow edge and deep edge | -191.5 and -307.6 mV |
+| nbl bench, shallowest at the shallow edge | -144.9 mV, tt_cmin_125 at 0.9 V, sample 11 |
+| nbl bench, deepest at the deep edge | -257.1 mV, ff_m40 at 1.32 V, sample 10 |
+| margin to row nbl_depth (-100 mV) | 44.9 mV |
+| margin to row nbl_floor (-300 mV) | 42.9 mV |
 
-CBL and Cnode hold the wiring of each extraction and the devices from an operating point at tt_cmin_125 with the bitline at 0 V. The relation describes a boost with every word line low, so it lies about 45 mV deeper than the bench, in which the written cell holds the bitline up. The two transient figures are those that sign-off reports for rows nbl_depth and nbl_floor on the built column.
+CBL and Cnode hold the wiring of each extraction and the devices from an operating point at tt_cmin_125 with the bitline at 0 V. The relation describes a boost with every word line low, so it lies 47 to 50 mV deeper than the bench, in which the written cell holds the bitline up. The two transient figures are those that sign-off reports for rows nbl_depth and nbl_floor on the built column.
+
+### 1.7 Cell sizer
+
+The cell stage (lerassist/sizing/cell.py) sets the cell ratio (pull-down over access) and the pull-up ratio (pull-up over access) at the smallest bitcell area that the generator draws, subject to rows snm, snm_3sigma, write_ok and write_delay with guard bands. All lengths stay at 0.13 um. For each ratio pair the widths are the smallest that the generator draws, on the 5 nm grid and at least 0.15 um, with the pull-down at least 0.30 um, the narrowest that the generator draws. The figures come from the read bench on the bitcell and from the write bench on the schematic column with the tiler's bitline wiring. The guard bands are listed in the following table.
+
+| Figure | Row limit | Guard band | Runs of the scan |
+| --- | --- | --- | --- |
+| snm_mv, least over the corners | at least 120 mV | 10 mV | every corner of row snm at 1.2 V |
+| mean less 3 sigma of snm_mv | at least 50 mV | 10 mV | 8 samples at the corner with the least snm |
+| write delay, greatest over corners and samples | at most 1.5 ns, the word-line pulse | 0.1 ns | every corner of row write_ok at 0.9 V, and 8 samples at the slowest |
+
+The stage scans cell ratios 1.0, 1.25, 1.5, 1.75 and 2.0 against pull-up ratios 0.5, 0.75 and 1.0, fits each margin and the drawn area as a quadratic in the two ratios and solves with scipy's SLSQP, starting from the smallest scanned cell that meets every margin. The solution is snapped to the grid and confirmed at every corner with 40 samples. The drawn area is flat over most of the grid, so the snapped sizes are compared with the best scanned cell and the smaller drawn box is confirmed first. Every run is cached by its deck, cells, corner, supply and seed in build/size_cache, so a repeated call simulates nothing. A garbled cache entry is reported, removed and simulated again.
+
+The cell stage of the run that wrote the committed record chose a cell ratio of 1.0 and a pull-up ratio of 0.667 (0.30, 0.30 and 0.20 um), 8.90 um2 against 9.01 um2 for the starting sizes. At every corner with 40 samples it confirmed 146.7 mV of snm at fs_125, a mean less 3 sigma of 101.9 mV, a write delay of at most 0.93 ns (ss_m40, sample 2) and no failure. The run that wrote the record took the cell stage's runs from the cache of an earlier run on four workers. A second run of the same command with an empty cache, alone on 8 cores, wrote the same record byte for byte. It is timed in the following table, and it misses the budget of 10 minutes for the whole command.
+
+| Stage | ngspice runs | Wall time |
+| --- | --- | --- |
+| cell | 1584 | 6.7 min |
+| assist | 594 | 8.8 min |
+| whole command | 2178 | 15.5 min, 6.9 cores busy on average, 398 MB peak memory of the Python process |
+
+No plain grid search was run beside it, so the saving of the fit over a grid search is not measured.
 
 ## 2 Tools
 
@@ -165,7 +189,7 @@ The commands are given in the following table.
 | --- | --- |
 | `make` | sets up the Python environment in .venv and builds column16's cells into build/column16 |
 | `make check` | builds, creates the klayout-pex environment, runs the unit tests and the own checks, and runs `signoff run signoff/column16.toml` whole |
-| `make size` | runs `lerassist size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs` and rewrites designs/column16.toml, about 11 minutes on eight cores |
+| `make size` | runs `lerassist size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs` and rewrites designs/column16.toml, about 16 minutes on eight cores |
 | `make budget` | runs one column bench and the whole sign-off on cores 0 and 1 and prints the CPU time, memory, run count and wall time with the run that made each |
 
 `lerassist build column16 --out build/` writes CELL.gds, CELL.spice, CELL.lef and the generator's geometry record CELL.json of each cell into build/column16. The own checks of `make check` are the mirror check of the bitcell and of the precharge cell, the wide-line spacing of Metal1 to Metal5 and TopMetal2 on every built cell (`python -m lerassist.checks.rules wide-space`), the LU.b substrate-tie distance on column16 (`lu-b`) and the matching features of column16 (`python -m lerassist.checks.features column`). The test command of CI is `make check`, called by .ci/run, which prints signoff/pending at its end.

@@ -418,15 +418,18 @@ def test_resistor_current_equals_the_hand_figure(tmp_path):
 
 
 # The post burns a fixed count of loop turns and prints its own CPU time.
-BURN = f"{sys.executable} -c \"import time; sum(i * i for i in range(12_000_000)); print(f'burn_s = {{time.process_time()}}')\""
+BURN = f"{sys.executable} -c \"import time; sum(i * i for i in range(30_000_000)); print(f'burn_s = {{time.process_time()}}')\""
 
 
+# The bounds are relative to the burn, because a loaded host stretches the
+# CPU seconds of ngspice and of the burn alike. The resistor run takes well
+# under half the burn, and a post counted twice would reach twice the burn.
 @needs_ngspice
 def test_cpu_seconds_count_the_post_once(tmp_path):
     deck = write_deck(tmp_path, "resistor.sp", RESISTOR_DECK)
     figures = run_one(Run(deck, post=BURN, expect=("burn_s",)), tmp_path / "runs")
-    assert figures["burn_s"] > 0.5
-    assert figures["burn_s"] <= figures.cpu_seconds < figures["burn_s"] + 0.5
+    assert figures["burn_s"] > 1.0
+    assert figures["burn_s"] <= figures.cpu_seconds < 1.5 * figures["burn_s"]
 
 
 # ----------------------------------------------------------------------

@@ -38,7 +38,7 @@ def test_corners(spec):
 
 
 def test_rows(spec):
-    assert len(spec.binding_rows) == 8
+    assert len(spec.binding_rows) == 9
     assert [row.name for row in spec.stretch_rows] == ["write_vmin", "bitcell_area", "assist_energy"]
 
     depth = spec.row("nbl_depth")
@@ -58,6 +58,13 @@ def test_rows(spec):
     assert spec.row("bitcell_area").max == Quantity(5, um ** 2)
     assert spec.row("write_ok").max.magnitude == 0
     assert spec.row("snm").samples is None
+
+    overlap = spec.row("boost_overlap")
+    assert overlap.min == Quantity(500, "ps")
+    assert overlap.max is None
+    assert overlap.at == {"vdd": (Quantity(0.9, V),)}
+    assert [corner.name for corner in overlap.corners] == ALL_CORNERS
+    assert overlap.samples == 40
     assert [corner.name for corner in spec.row("snm").corners] == ALL_CORNERS
 
 

@@ -40,8 +40,10 @@ $(KPEX)/installed:
 # ----------------------------------------------------------------------
 
 # Rewrites designs/column16.toml, which is committed; about 16 minutes on
-# eight cores.
-size: setup kpex
+# eight cores. The build comes first because the runner recognises the
+# benches' standalone includes by the cells in the built files, and an
+# include of a missing file would stop every run.
+size: setup kpex build
 	$(LERASSIST) size --vdd 0.9 --rows 16 --corners tt,ss,ff,sf,fs
 
 # ----------------------------------------------------------------------

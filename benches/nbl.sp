@@ -1,6 +1,6 @@
 * nbl   negative-bitline depth of both sides of column16
 * ======================================================================
-* nbl.sp   bitline depth and residual of both boosted sides
+* nbl.sp   bitline depth, floor and residual of both boosted sides
 * ======================================================================
 
 * ----------------------------------------------------------------------
@@ -20,11 +20,9 @@
 * ----------------------------------------------------------------------
 * Write timing
 * ----------------------------------------------------------------------
-* Every time is taken between 50 % points. The word line may rise at any
-* time from WE to t_wl_late after it, and t_wl_late keeps the word line
-* up before boost_en even at ff and 1.32 V, where the chain is fastest.
-* PRE_N falls once boost_en has fallen at every corner. This bench raises
-* the word line with WE and at its latest rise.
+* Every time is taken between 50 % points. The word line and WLEN may
+* rise at any time from WE to t_wl_late after it, and this bench raises
+* them with WE and at their latest rise. PRE_N falls 1 ns after WE.
 
 .param t_edge     = 50p
 .param t_force    = 30p
@@ -46,7 +44,7 @@
 * ----------------------------------------------------------------------
 * DATA selects the written value (0 or 1) and LATE the word line's rise,
 * and both are altered between the transients. DIN follows DATA at the
-* supply's level.
+* supply's level, and WLEN follows the word line.
 
 * supplies
 vdd      VDD     0 {vdd}
@@ -67,13 +65,14 @@ vlate    LATE    0 dc 0
 vwlearly WLEARLY 0 pulse(0 {vdd} {t_we + t_wl - t_edge/2} {t_edge} {t_edge} {t_wl_pulse - t_edge} {2*t_stop})
 vwllate  WLLATE  0 pulse(0 {vdd} {t_we + t_wl_late - t_edge/2} {t_edge} {t_edge} {t_wl_pulse - t_edge} {2*t_stop})
 bwl15    WL15    0 v = v(WLEARLY) + v(LATE) * (v(WLLATE) - v(WLEARLY))
+bwlen    WLEN    0 v = v(WL15)
 
 * ----------------------------------------------------------------------
 * Column
 * ----------------------------------------------------------------------
 
 xdut BL BLB WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WL15
-+ PRE_N WE CSEL DIN VDD VSS column16
++ PRE_N WE WLEN CSEL DIN VDD VSS column16
 
 * ----------------------------------------------------------------------
 * Cell forcing
@@ -127,7 +126,11 @@ sqb15  xdut.qb15  DIN  FORCE 0 forcing
 * Transient and figures
 * ----------------------------------------------------------------------
 
-.tran 20p {t_stop} 0 20p
+* The largest step is 5 ps, because the boost and the precharge edge are
+* fast. In the review's nominal extracted run at ff_m40 and 1.32 V a
+* 20 ps step read the depth 8.4 mV shallow, and a test holds depth and
+* floor within 2 mV of a 1 ps step there.
+.tran 5p {t_stop} 0 5p
 
 .control
 * ngspice starts two OpenMP threads unless told otherwise, whatever
@@ -146,8 +149,8 @@ foreach k 1 2 3 4
   alter vlate dc = $late[$k]
   run
 
-  * Boost start is the boost driver output falling through 90 % of the
-  * supply, and the residual is the written bitline's voltage at that time.
+  * Boost start is the boost driver's output falling through 50 %, and the
+  * residual is the written bitline's voltage at that time.
   let supply = v(vdd)[0]
   let level  = 0.9 * supply
   let half   = supply / 2
@@ -156,12 +159,12 @@ foreach k 1 2 3 4
   meas tran wl_rise_$labels[$k] when v(wl15)=$&half rise=1
   meas tran precharge_$labels[$k] when v(pre_n)=$&level fall=1
   let boost_$labels[$k] = -1
-  meas tran boost_$labels[$k] when v($boosts[$k])=$&level fall=1
+  meas tran boost_$labels[$k] when v($boosts[$k])=$&half fall=1
   let boost = boost_$labels[$k]
 
-  * The depth window closes when WE falls, before the driver releases the
-  * bitline. A dead boost has no start, so its window opens at WE and its
-  * depth prints the shallow bitline that fails the depth rows.
+  * The depth window closes when WE falls. A dead boost has no start, so
+  * its window opens at WE and its depth prints the shallow bitline that
+  * fails the depth rows.
   if boost < 0
     let start = we_rise_$labels[$k]
   else
@@ -186,10 +189,19 @@ foreach k 1 2 3 4
   echo "depth_mv = $&depth_mv"
   echo "depth_$labels[$k]_mv = $&depth_mv"
 
-  * At the release the pull-down opens before the switch closes, which
-  * steps the bitline below its boosted level and leaves it floating there.
-  * The release window closes as PRE_N starts to fall, since its gate edge
-  * kicks the floating bitline down before the precharge conducts.
+  * The floor is the lowest level of either bitline over the whole run,
+  * the release and the precharge edge included.
+  meas tran floor_bl_$labels[$k] min v(bl)
+  meas tran floor_blb_$labels[$k] min v(blb)
+  let floor = floor_bl_$labels[$k]
+  if floor_blb_$labels[$k] < floor
+    let floor = floor_blb_$labels[$k]
+  end
+  let floor_mv = floor * 1e3
+  echo "floor_mv = $&floor_mv"
+  echo "floor_$labels[$k]_mv = $&floor_mv"
+
+  * The release runs from WE falling to the start of the precharge.
   let start = we_fall_$labels[$k]
   let stop  = precharge_$labels[$k]
   meas tran release_low_$labels[$k] min v($bitlines[$k]) from=$&start to=$&stop

@@ -18,11 +18,11 @@
 * ----------------------------------------------------------------------
 * Write timing
 * ----------------------------------------------------------------------
-* Every time is taken between 50 % points. The word line may rise at any
-* time from WE to t_wl_late after it, and t_wl_late keeps the word line
-* up before boost_en even at ff and 1.32 V, where the chain is fastest.
-* PRE_N falls once boost_en has fallen at every corner. This deck keeps
-* every word line low, then raises row 15's with WE.
+* Every time is taken between 50 % points. WLEN rises with WE in both
+* transients, so the boost starts from the discharged bitline whether a
+* word line is up or not. PRE_N falls once boost_en has fallen at every
+* corner. This deck keeps every word line low, then raises row 15's with
+* WE.
 
 .param t_edge     = 50p
 .param t_force    = 30p
@@ -62,13 +62,14 @@ vcsel    CSEL    0 pulse(0 {vdd} {t_we - t_edge/2} {t_edge} {t_edge} {t_we_fall 
 vup      UP      0 dc 0
 vwlearly WLEARLY 0 pulse(0 {vdd} {t_we + t_wl - t_edge/2} {t_edge} {t_edge} {t_wl_pulse - t_edge} {2*t_stop})
 bwl15    WL15    0 v = v(UP) * v(WLEARLY)
+bwlen    WLEN    0 v = v(WLEARLY)
 
 * ----------------------------------------------------------------------
 * Column
 * ----------------------------------------------------------------------
 
 xdut BL BLB WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WL15
-+ PRE_N WE CSEL DIN VDD VSS column16
++ PRE_N WE WLEN CSEL DIN VDD VSS column16
 
 * ----------------------------------------------------------------------
 * Cell forcing
@@ -122,7 +123,9 @@ sqb15  xdut.qb15  DIN  FORCE 0 forcing
 * Transient and figures
 * ----------------------------------------------------------------------
 
-.tran 20p {t_stop} 0 20p
+* The largest step is 5 ps, as in the nbl bench, because the depth is
+* taken on the same boost edge.
+.tran 5p {t_stop} 0 5p
 
 .control
 * ngspice starts two OpenMP threads unless told otherwise, whatever

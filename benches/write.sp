@@ -1,6 +1,6 @@
 * write   assisted write of both data values into row 15 of column16
 * ======================================================================
-* write.sp   assisted write of both data values
+* write.sp   assisted write of both data values, both word-line times
 * ======================================================================
 
 * ----------------------------------------------------------------------
@@ -20,12 +20,10 @@
 * ----------------------------------------------------------------------
 * Write timing
 * ----------------------------------------------------------------------
-* Every time is taken between 50 % points. The word line may rise at any
-* time from WE to t_wl_late after it, and t_wl_late keeps the word line
-* up before boost_en even at ff and 1.32 V, where the chain is fastest.
-* PRE_N falls once boost_en has fallen at every corner. This bench raises
-* the word line with WE, where the boost arrives latest within the
-* word-line pulse.
+* Every time is taken between 50 % points. The word line and WLEN may
+* rise at any time from WE to t_wl_late after it. This bench raises them
+* with WE, where the boost waits longest for the bitline, and at their
+* latest rise.
 
 .param t_edge     = 50p
 .param t_force    = 30p
@@ -41,16 +39,17 @@
 .param t_we_fall  = {t_we + t_wl_late + t_wl_pulse + t_we_hold}
 .param t_pre_fall = {t_we_fall + t_pre_hold}
 
-* The run ends t_settle after the word line falls. The cell is cut off from
-* its bitlines by then, so the end of WE and the precharge that follow
-* can't change its value and are left out to save CPU time.
-.param t_stop     = {t_we + t_wl + t_wl_pulse + t_settle}
+* The run ends t_settle after the late word line falls. The cell is cut
+* off from its bitlines by then, so the precharge that follows can't
+* change its value and is left out to save CPU time.
+.param t_stop     = {t_we + t_wl_late + t_wl_pulse + t_settle}
 
 * ----------------------------------------------------------------------
 * Supplies and controls
 * ----------------------------------------------------------------------
-* DATA selects the written value (0 or 1) and is altered between the
-* transients, so DIN follows it at the supply's level.
+* DATA selects the written value (0 or 1) and LATE the word line's rise,
+* and both are altered between the transients. DIN follows DATA at the
+* supply's level, and WLEN follows the word line.
 
 * supplies
 vdd      VDD     0 {vdd}
@@ -65,14 +64,20 @@ bdin     DIN     0 v = v(DATA) * v(VDD)
 vpre     PRE_N   0 pulse(0 {vdd} {t_pre - t_edge/2} {t_edge} {t_edge} {t_pre_fall - t_pre - t_edge} {2*t_stop})
 vwe      WE      0 pulse(0 {vdd} {t_we - t_edge/2} {t_edge} {t_edge} {t_we_fall - t_we - t_edge} {2*t_stop})
 vcsel    CSEL    0 pulse(0 {vdd} {t_we - t_edge/2} {t_edge} {t_edge} {t_we_fall - t_we - t_edge} {2*t_stop})
-vwl15    WL15    0 pulse(0 {vdd} {t_we + t_wl - t_edge/2} {t_edge} {t_edge} {t_wl_pulse - t_edge} {2*t_stop})
+
+* word line and WLEN, with WE or at their latest rise
+vlate    LATE    0 dc 0
+vwlearly WLEARLY 0 pulse(0 {vdd} {t_we + t_wl - t_edge/2} {t_edge} {t_edge} {t_wl_pulse - t_edge} {2*t_stop})
+vwllate  WLLATE  0 pulse(0 {vdd} {t_we + t_wl_late - t_edge/2} {t_edge} {t_edge} {t_wl_pulse - t_edge} {2*t_stop})
+bwl15    WL15    0 v = v(WLEARLY) + v(LATE) * (v(WLLATE) - v(WLEARLY))
+bwlen    WLEN    0 v = v(WL15)
 
 * ----------------------------------------------------------------------
 * Column
 * ----------------------------------------------------------------------
 
 xdut BL BLB WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WLOFF WL15
-+ PRE_N WE CSEL DIN VDD VSS column16
++ PRE_N WE WLEN CSEL DIN VDD VSS column16
 
 * ----------------------------------------------------------------------
 * Cell forcing
@@ -126,37 +131,71 @@ sqb15  xdut.qb15  DIN  FORCE 0 forcing
 * Transient and figures
 * ----------------------------------------------------------------------
 
-.tran 20p {t_stop} 0 20p
+* The largest step is 10 ps. In a nominal run on the extracted column at
+* ss_m40 and 0.9 V it put the overlap within 0.4 ps and the residual
+* within 0.1 mV of a run with a 1 ps step.
+.tran 10p {t_stop} 0 10p
 
 .control
 * ngspice starts two OpenMP threads unless told otherwise, whatever
 * OMP_NUM_THREADS says, so the run asks for one.
 set num_threads = 1
 
-set data  = ( 0 1 )
-set sides = ( t c )
+set data     = ( 0 1 0 1 )
+set late     = ( 0 0 1 1 )
+set labels   = ( t c late_t late_c )
+set bitlines = ( bl blb bl blb )
+set boosts   = ( xdut.boostt xdut.boostc xdut.boostt xdut.boostc )
 
-foreach k 1 2
+foreach k 1 2 3 4
   alter vdata dc = $data[$k]
+  alter vlate dc = $late[$k]
   run
 
-  * word line and crossing
+  * word line, crossing and boost start
   let supply = v(vdd)[0]
   let half   = supply / 2
-  meas tran wl_rise_$sides[$k] when v(wl15)=$&half rise=1
-  meas tran wl_fall_$sides[$k] when v(wl15)=$&half fall=1
-  let tcross_$sides[$k] = -1
-  meas tran tcross_$sides[$k] when v(xdut.q15)=v(xdut.qb15) cross=last
-  let wl_rise = wl_rise_$sides[$k]
-  let wl_fall = wl_fall_$sides[$k]
-  let tcross  = tcross_$sides[$k]
+  meas tran wl_rise_$labels[$k] when v(wl15)=$&half rise=1
+  meas tran wl_fall_$labels[$k] when v(wl15)=$&half fall=1
+  let tcross_$labels[$k] = -1
+  meas tran tcross_$labels[$k] when v(xdut.q15)=v(xdut.qb15) cross=last
+  let boost_$labels[$k] = -1
+  meas tran boost_$labels[$k] when v($boosts[$k])=$&half fall=1
+  let wl_rise = wl_rise_$labels[$k]
+  let wl_fall = wl_fall_$labels[$k]
+  let tcross  = tcross_$labels[$k]
+  let boost   = boost_$labels[$k]
+  let last    = length(time) - 1
+
+  * Boost start is the boost driver's output falling through 50 %. A boost
+  * that never starts prints the time from the end of the run to the word
+  * line's fall, an upper bound of its overlap.
+  if boost < 0
+    let overlap = wl_fall - time[last]
+  else
+    let overlap = wl_fall - boost
+    meas tran residual_$labels[$k] find v($bitlines[$k]) at=$&boost
+    let residual_mv = residual_$labels[$k] * 1e3
+    echo "residual_mv = $&residual_mv"
+    echo "residual_$labels[$k]_mv = $&residual_mv"
+  end
+  let overlap_ps = overlap * 1e12
+  echo "overlap_ps = $&overlap_ps"
+  echo "overlap_$labels[$k]_ps = $&overlap_ps"
+
+  * The written bitline's level as the cell flips shows how far the
+  * cell's pull-up holds it off ground during the fight.
+  if tcross > 0
+    meas tran fight_$labels[$k] find v($bitlines[$k]) at=$&tcross
+    let fight_mv = fight_$labels[$k] * 1e3
+    echo "fight_$labels[$k]_mv = $&fight_mv"
+  end
 
   * row 15 split, positive when it holds DIN
-  let last   = length(time) - 1
   let signed = (2 * $data[$k] - 1) * (v(xdut.q15) - v(xdut.qb15))
   let split  = signed[last]
-  meas tran split_low_$sides[$k] min signed from=$&wl_fall
-  let split_low = split_low_$sides[$k]
+  meas tran split_low_$labels[$k] min signed from=$&wl_fall
+  let split_low = split_low_$labels[$k]
 
   * A write that never crosses prints the time from the word line to the
   * end of the run, a lower bound of its delay.
@@ -182,18 +221,24 @@ foreach k 1 2
   let delay_ns = delay * 1e9
   let split_mv = split_low * 1e3
   echo "delay_ns = $&delay_ns"
-  echo "delay_$sides[$k]_ns = $&delay_ns"
-  echo "split_$sides[$k]_mv = $&split_mv"
-  echo "failures_$sides[$k] = $&failed"
-  set failed_$sides[$k] = "$&failed"
-  set split_$sides[$k]  = "$&split_mv"
+  echo "delay_$labels[$k]_ns = $&delay_ns"
+  echo "split_$labels[$k]_mv = $&split_mv"
+  echo "failures_$labels[$k] = $&failed"
+  set failed_$labels[$k] = "$&failed"
+  set split_$labels[$k]  = "$&split_mv"
 end
 
-* both writes
-let failures     = $failed_t + $failed_c
+* all four writes
+let failures     = $failed_t + $failed_c + $failed_late_t + $failed_late_c
 let min_split_mv = $split_t
 if $split_c < min_split_mv
   let min_split_mv = $split_c
+end
+if $split_late_t < min_split_mv
+  let min_split_mv = $split_late_t
+end
+if $split_late_c < min_split_mv
+  let min_split_mv = $split_late_c
 end
 echo "failures = $&failures"
 echo "min_split_mv = $&min_split_mv"

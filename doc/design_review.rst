@@ -34,8 +34,8 @@ The twelve findings of the first review are listed in the following table.
    * - 3
      - high
      - A delay chain timed on the slow corner started the boost with the bitline up to 17.8 % of VDD above ground at other corners, and opening the switch and falling the boost driver on one edge cost 56 mV at ff.
-     - The chain leaves at most 2 % of VDD at boost start at all twelve corners, and the switch opens before the driver falls.
-     - The nbl bench prints residual_mv, the written bitline's voltage when the boost driver falls through 90 % of VDD, for each side at every corner that it runs. With the chosen chain of four stages the bitline has reached ground at that time at all twelve corners in the nominal runs, and the figure is negative because the boost has begun. The sizing of the chain by the assist sizer is not built yet.
+     - The delay chain was replaced by a sensing inverter on each bitline (section 4), and the switch opens before the driver falls. The residual bound of 2 % of VDD applies to the relation check, where every word line is low.
+     - The write and nbl benches print residual_mv, the written bitline's voltage when the boost driver falls through 50 % of VDD. The relation check refuses a residual above 2 % of VDD. With the word line up the residual is judged through the depth rows, as finding T1 of section 4 explains.
    * - 4
      - high
      - A bitcell without ties fails sign-off alone, since lvs reports an untied well or substrate as an open and the deck checks LU.a and LU.b.
@@ -49,18 +49,18 @@ The twelve findings of the first review are listed in the following table.
    * - 6
      - high
      - A halved boost capacitor asks for less than the MIM minimum, so a sizer that refuses stops the fault's build and one that clamps moves row nbl_depth by only 9 mV.
-     - The MIM side in the record is the one field that sets the capacitor, and the generator draws what the record says. The halved plate fails row nbl_depth and DRC.
-     - The fault boost_cap_halved with fails = spec:nbl_depth, not built. The side of 1.96 um, which `lerassist size` chose, leaves about 43 to 45 mV of margin to both limits, and halving the plate area (a 1.385 um side) still meets row nbl_depth, -104.3 mV in the worst of 40 samples at tt_cmin_125 in extracted runs through the project's runner. The 1.385 um half is also above Mim.a and Mim.f, and `signoff run --only drc` on a scratch copy with that side passed all five cells. The NBL node carries 17.3 fF, 8.4 fF of it on the Metal3 track from the switch strip to the capacitor, which is what keeps the capacitor this large. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
+     - The MIM side in the record is the one field that sets the capacitor, and the generator draws what the record says. The halved plate fails row nbl_depth.
+     - The fault boost_cap_halved with fails = spec:nbl_depth. Halving the plate area of the 2.125 um side that `lerassist size` chose gives a 1.505 um side, above Mim.a and Mim.f, and `signoff sim` on the patched copy found row nbl_depth missed at tt_cmin_125 (-93.9 mV in the worst of 40 extracted samples) and at tt_125 (-99.2 mV). With the 1.96 um side of the earlier record, halving (1.385 um) still met the row at -104.3 mV, so the fault was not built then. The generator draws a side below the kit's least square as recorded, and a 0.96 um side drawn from a scratch record fails drc on MIM.a and MIM.f.
    * - 7
      - high
      - Dropping CBL from the relation makes the sizer ask for a capacitor below the MIM minimum, which stops the build and is no catch. The fault only makes the capacitor smaller, so it can never break row nbl_floor.
      - One fault entry applies the patch and runs the relation check alone as its command, with the check's message as the catch.
-     - The fault cbl_dropped as a command entry, which extracts the faulted copy and runs the relation check at tt_m40. It reports the relation off by 47 %.
+     - The fault cbl_dropped as a command entry, which extracts the faulted copy and runs the relation check at tt_m40. On the committed design it reports the relation off by 62 % (the clean design is within 1.5 %).
    * - 8
      - high
      - A two- or threefold pull-up still writes at sf_m40, so a small patch is missed, and a write that never crosses voided the run through its crossing measure.
      - The patch width is the smallest that fails the worst sample at sf_m40, found by a run. Failures come from the cell levels at the end of the run, and the crossing measure is in may_fail.
-     - The fault pullup_widened with fails = spec:write_ok at a pull-up of 0.60 um (0.20 um in the record), found by extracted write runs at sf_m40 over 40 samples and confirmed by signoff sim, with the widths that were run listed in the patch's first lines. Every 5 nm step from 0.555 to 0.595 um wrote all 40 samples, and widths below 0.555 um were run only at 0.40, 0.45, 0.50 and 0.55 um, so an untried width below 0.555 um may fail too. The write bench takes its failures from the cell levels at the end of each write and lists its crossing measures in may_fail.
+     - The fault pullup_widened with fails = spec:write_ok at a pull-up of 0.725 um (0.20 um in the record), found again for the bitline-sensed trigger by `signoff sim` write runs at sf_m40 over 40 extracted samples, with the widths that were run listed in the patch's first lines. Widths of 0.60, 0.70 and 0.75 um wrote every sample, so the outcome is not monotonic in the width, whose pitch changes the bitcell and the column. The write bench takes its failures from the cell levels at the end of each write and lists its crossing measures in may_fail.
    * - 9
      - medium
      - The sizer needed the extraction of a layout built from the record that it was still writing, and make check judged layouts that CI had not built.
@@ -111,3 +111,48 @@ The second review read the plan and the specification without simulating. Each o
      - No document gives the word-line pulse of a write, so a bench with a long pulse can pass a sample that crosses after the 1.5 ns that a user builds.
      - The write bench holds the word line for 1.5 ns between 50 % points at every corner and counts a crossing after its end as a failure. The datasheet prints this pulse.
      - write_ok, write_delay
+
+4 Findings on the built column and its trigger
+==============================================
+
+The review of the built column (R1 to R3) and the review of the bitline-sensed trigger (T1 to T3) are listed in the following table. A run called nominal and extracted is a run of the project's write or nbl bench through the project's runner on the sign-off extraction of the committed layout, without mismatch. The sign-off figures come from the whole `signoff run signoff/column16.toml` whose table stands in section 1.4 of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - At ss_m40 and 0.9 V the four-stage chain from WE started the boost 33 ps after the word line that rose with WE had fallen, so the slow-corner writes crossed without assist.
+     - The chain was removed. A sensing inverter on each bitline, tripping near the middle of the supply, opens the switch through a NAND with boost_en once the written bitline has passed it, and boost_en is the NAND of WE, CSEL and WLEN. The assist stage of `lerassist size` walks the break-before-make stages (5, 3, 1) and the sensing gates (1.0/2.0 and 1.5/2.5 um) and keeps the first that holds 500 ps of overlap in eight samples at the twelve corners of row write_ok. The switch NAND is 3.00/5.00 um, because at 1.50/2.50 um the switch gate fell 272 ps after the sensing gate in a nominal extracted run at ss_m40, which left 437 ps of overlap.
+     - Row boost_overlap, worst 526.2 ps at ss_m40 in sample 28. In the nominal extracted run at ss_m40 with the word line rising with WE, boost_en rises at 0.454 ns, the boost starts at 1.102 ns and the word line falls at 1.650 ns, 548 ps later. The sizer test test_trigger_after_the_flip_is_refused.
+   * - R2
+     - high
+     - Row nbl_floor bound only the boost window, while the release and the PRE_N edge took the bitline lower (-301.7 mV against a depth of -212.7 mV at ss_m40).
+     - The nbl bench prints floor_mv, the lowest level of either bitline over the whole run, and the row binds it. The pull-down's gate is the NAND of SELT_N and the switch gate, so the pull-down stays on while the switch is open and the bitline follows its NBL node back to ground. The sizer balances the MIM side against the floor and not the depth.
+     - Row nbl_floor, worst -260.7 mV at ff_m40 and 1.32 V in sample 8. The nbl bench's floor is compared with its waveform in tests/test_benches.py.
+   * - R3
+     - medium
+     - The benches' 20 ps largest step read the depth at the floor corner 8.4 mV shallow.
+     - The nbl and relation benches take a 5 ps largest step and the write bench 10 ps.
+     - tests/test_bench_step.py runs the nbl bench on the extracted column at ff_m40 and 1.32 V, nominal, with its step and with 1 ps, and holds depth_mv and floor_mv within 2 mV. On the committed layout the two steps differ by at most 0.7 mV, on the write of BL with the word line rising with WE (-240.7 against -240.0 mV).
+   * - T1
+     - high
+     - Before a slow cell flips, its pull-up holds the written bitline at an estimated 11 to 58 mV, so a trigger at 2 % of VDD fires only after the flip and leaves too little overlap.
+     - The sensing gate trips near the middle of the supply. The 2 % residual bound applies to the relation check alone, where every word line is low, and with the word line up the residual is judged through the depth rows.
+     - The write bench prints fight_mv, the written bitline at the flip, which is 25.5 mV at ss_m40 and 23.2 mV at sf_m40 in nominal extracted runs, inside the estimate. The sizer test test_trigger_after_the_flip_is_refused gives a trigger that meets the 2 % bound only after the flip, and the sizer refuses it.
+   * - T2
+     - high
+     - With the word line 300 ps after WE at ff_m40 and 1.32 V, a bitline-sensed boost would start before the written cell is on the bitline, and the unclamped floor was estimated at -316 mV.
+     - WLEN, a new input of column16 that is high while the selected word line is up, qualifies boost_en, so the boost never starts before the word line.
+     - The nbl bench's late-word-line writes at the floor corners. In the nominal extracted run at ff_m40 and 1.32 V the floor of the late writes is -255.9 mV on BL and -257.4 mV on BLB, with the cell on the bitline.
+   * - T3
+     - medium
+     - boost_en precedes the boost by the break-before-make stages, so an overlap measured from boost_en reads long.
+     - Boost start is the boost driver's output falling through 50 %, in the benches and in row boost_overlap.
+     - tests/test_benches.py compares overlap_ps with the word-line fall less the boost driver's 50 % point in the write bench's waveform. In the nominal extracted runs boost_en leads boost start by 648 ps at ss_m40 and 349 ps at ff_m40.

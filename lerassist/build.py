@@ -28,7 +28,7 @@ PORTS = {
     "column16":     COLUMN16_PORTS,
 }
 
-INPUTS = {"WL", "PRE_N", "DIN", "WE", "CSEL", *(f"WL{row}" for row in range(ROWS))}
+INPUTS = {"WL", "PRE_N", "DIN", "WE", "WLEN", "CSEL", *(f"WL{row}" for row in range(ROWS))}
 USES   = {"VDD": "POWER", "VSS": "GROUND"}
 
 

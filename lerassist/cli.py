@@ -86,7 +86,7 @@ def size_command(vdd, rows, processes, samples, confirm, stages=STAGES):
 @click.option("--stages", default=",".join(STAGES), show_default=True, help="Stages to run, in this order.")
 @click.option("--cache", default="build/size_cache", show_default=True, help="Folder of the cell stage's cached runs.")
 def size(vdd, rows, corners, samples, confirm, workers, record_path, scratch, stages, cache):
-    """Size the bitcell, then the NBL switch, the boost_en chain and the MIM side, and rewrite the record."""
+    """Size the bitcell, then the NBL switch, the boost trigger and the MIM side, and rewrite the record."""
     import tempfile
     import time
 

@@ -6,10 +6,10 @@ from lerassist.units import to_float, um
 
 BITCELL_PORTS      = ("BL", "BLB", "WL", "Q", "QB", "VDD", "VSS")
 PRECHARGE_PORTS    = ("BL", "BLB", "PRE_N", "VDD", "VSS")
-WRITE_DRIVER_PORTS = ("BL", "BLB", "DIN", "WE", "CSEL", "NBLT", "NBLC", "BOOSTT", "BOOSTC", "VDD", "VSS")
+WRITE_DRIVER_PORTS = ("BL", "BLB", "DIN", "WE", "WLEN", "CSEL", "NBLT", "NBLC", "BOOSTT", "BOOSTC", "VDD", "VSS")
 BOOST_CAP_PORTS    = ("NBLT", "NBLC", "BOOSTT", "BOOSTC", "VSS")
 ROWS               = 16
-COLUMN16_PORTS     = ("BL", "BLB", *(f"WL{row}" for row in range(ROWS)), "PRE_N", "WE", "CSEL", "DIN", "VDD", "VSS")
+COLUMN16_PORTS     = ("BL", "BLB", *(f"WL{row}" for row in range(ROWS)), "PRE_N", "WE", "WLEN", "CSEL", "DIN", "VDD", "VSS")
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -85,45 +85,61 @@ def _nand2(name, a, b, y, nmos_w, pmos_w, length):
     ]
 
 
-def delay_nets(stages):
-    """Inputs and outputs of the boost_en chain, EN in and BOOST_EN out."""
-    nets = ["EN"] + [f"DLY{stage}" for stage in range(1, stages)] + ["BOOST_EN"]
+def _nand3(name, a, b, c, y, nmos_w, pmos_w, length):
+    """A on the output side of the series stack, C on the ground side."""
+    upper, lower = f"{y}_X", f"{y}_Y"
+    return [
+        _device(f"N{name}A", y, a, upper, "VSS", NMOS, nmos_w, length),
+        _device(f"N{name}B", upper, b, lower, "VSS", NMOS, nmos_w, length),
+        _device(f"N{name}C", lower, c, "VSS", "VSS", NMOS, nmos_w, length),
+        _device(f"P{name}A", y, a, "VDD", "VDD", PMOS, pmos_w, length),
+        _device(f"P{name}B", y, b, "VDD", "VDD", PMOS, pmos_w, length),
+        _device(f"P{name}C", y, c, "VDD", "VDD", PMOS, pmos_w, length),
+    ]
+
+
+def bbm_nets(side, stages):
+    """Inputs and outputs of one side's break-before-make stages, SW in and K out."""
+    nets = [f"SW{side}"] + [f"BBM{side}{stage}" for stage in range(1, stages)] + [f"K{side}"]
     return list(zip(nets, nets[1:]))
 
 
 def write_driver_subckt(sizes):
-    """Data and side select, pull-downs to the NBL nodes, switches, boost_en chain and boost drivers."""
+    """Data and side select, pull-downs to the NBL nodes, switches, bitline-sensed boost_en and boost drivers."""
     n, p, length = sizes.logic_nmos_w, sizes.logic_pmos_w, sizes.length
     devices = []
 
-    # enable and data select
-    devices += _nand2("EN", "WE", "CSEL", "EN_N", n, p, length)
-    devices += _inverter("EN", "EN_N", "EN", n, p, length)
+    # data and boost enable
+    select = sizes.select_nmos_w
     devices += _inverter("DIN", "DIN", "DIN_N", n, p, length)
-    devices += _nand2("SELT", "EN", "DIN_N", "SELT_N", n, p, length)
-    devices += _inverter("SELT", "SELT_N", "SELT", n, p, length)
-    devices += _nand2("SELC", "EN", "DIN", "SELC_N", n, p, length)
-    devices += _inverter("SELC", "SELC_N", "SELC", n, p, length)
+    devices += _nand3("BEN", "WE", "CSEL", "WLEN", "BOOST_EN_N", select, p, length)
+    devices += _inverter("BEN", "BOOST_EN_N", "BOOST_EN", n, p, length)
 
-    # boost_en delay chain
-    for stage, (a, y) in enumerate(delay_nets(sizes.delay_stages), 1):
-        devices += _inverter(f"DLY{stage}", a, y, n, p, sizes.delay_l)
+    for side, data, bitline, opposite in (("T", "DIN_N", "BL", "BLB"), ("C", "DIN", "BLB", "BL")):
+        devices += _nand3(f"SEL{side}", "WE", "CSEL", data, f"SEL{side}_N", select, p, length)
 
-    # Each side: the switch gate falls first and the boost driver two stages
-    # after it, so the switch is open before the capacitor kicks.
-    for side, select, bitline, opposite in (("T", "SELT", "BL", "BLB"), ("C", "SELC", "BLB", "BL")):
-        devices += _nand2(f"SW{side}", "BOOST_EN", select, f"SW{side}", n, p, length)
-        devices += _inverter(f"K{side}", f"SW{side}", f"K{side}", n, p, length)
+        # The pull-down stays on while the switch is open, so that the bitline
+        # follows its NBL node back to ground before it is let go.
+        devices += _nand2(f"PDG{side}", f"SEL{side}_N", f"SW{side}", f"SEL{side}", n, p, length)
+
+        # The sensing gate trips as the written bitline falls through it, and
+        # the switch opens before its boost driver falls.
+        devices += _inverter(f"SENSE{side}", bitline, f"SENSE{side}", sizes.sense_nmos_w, sizes.sense_pmos_w,
+                             length)
+        devices += _nand2(f"SW{side}", f"SENSE{side}", "BOOST_EN", f"SW{side}", sizes.switch_nand_nmos_w,
+                          sizes.switch_nand_pmos_w, length)
+        for stage, (a, y) in enumerate(bbm_nets(side, sizes.bbm_stages), 1):
+            devices += _inverter(f"BBM{side}{stage}", a, y, n, p, length)
         devices += _inverter(f"BOOST{side}", f"K{side}", f"BOOST{side}",
                              sizes.driver_nmos_w, sizes.driver_pmos_w, length)
-        devices.append(_device(f"PD{side}", bitline, select, f"NBL{side}", "VSS", NMOS,
+        devices.append(_device(f"PD{side}", bitline, f"SEL{side}", f"NBL{side}", "VSS", NMOS,
                                sizes.pulldown_w, length))
         devices.append(_device(f"SW{side}", f"NBL{side}", f"SW{side}", "VSS", "VSS", NMOS,
                                sizes.switch_w, length))
 
         # The bitline that is not written is held at VDD, because the written
         # cell would otherwise read it down and keep its own value.
-        devices.append(_device(f"HOLD{side}", opposite, f"{select}_N", "VDD", "VDD", PMOS,
+        devices.append(_device(f"HOLD{side}", opposite, f"SEL{side}_N", "VDD", "VDD", PMOS,
                                sizes.hold_w, length))
     return _subckt("write_driver", WRITE_DRIVER_PORTS, devices)
 
@@ -158,7 +174,7 @@ def column16_subckt():
     return _subckt("column16", COLUMN16_PORTS, [
         *rows,
         "XPRE BL BLB PRE_N VDD VSS precharge",
-        "XDRV BL BLB DIN WE CSEL NBLT NBLC BOOSTT BOOSTC VDD VSS write_driver",
+        "XDRV BL BLB DIN WE WLEN CSEL NBLT NBLC BOOSTT BOOSTC VDD VSS write_driver",
         "XCAP NBLT NBLC BOOSTT BOOSTC VSS boost_cap",
     ])
 

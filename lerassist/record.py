@@ -18,18 +18,20 @@ FIELDS = {
     "bitcell":      {"pulldown_w_um", "pulldown_l_um", "access_w_um", "access_l_um", "pullup_w_um",
                      "pullup_l_um"},
     "precharge":    {"precharge_w_um", "equalise_w_um", "length_um"},
-    "write_driver": {"logic_nmos_w_um", "logic_pmos_w_um", "pulldown_w_um", "switch_w_um", "hold_w_um",
-                     "driver_nmos_w_um", "driver_pmos_w_um", "delay_l_um", "delay_stages", "length_um"},
+    "write_driver": {"logic_nmos_w_um", "logic_pmos_w_um", "select_nmos_w_um", "pulldown_w_um", "switch_w_um", "hold_w_um",
+                     "driver_nmos_w_um", "driver_pmos_w_um", "switch_nand_nmos_w_um", "switch_nand_pmos_w_um",
+                     "sense_nmos_w_um", "sense_pmos_w_um", "bbm_stages", "length_um"},
     "boost_cap":    {"mim_side_um"},
 }
 
 # Figures that lerassist size writes beside the sizes; build reads none of them.
-SIZING_TEXT    = {"command", "extraction", "transient_shallow_at", "transient_deep_at", "snm_at", "delay_at"}
+SIZING_TEXT    = {"command", "extraction", "transient_shallow_at", "transient_deep_at", "snm_at", "delay_at",
+                  "overlap_at"}
 SIZING_NUMBERS = {"cell_ratio", "pullup_ratio", "bitcell_area_um2", "snm_mv", "snm_3sigma_mv", "delay_ns",
                   "cbl_geometry_ff", "cbl_extraction_ff", "cbl_signoff_ff", "cnode_extraction_ff",
                   "cnode_signoff_ff", "cboost_ff", "relation_shallow_mv", "relation_deep_mv",
                   "transient_shallow_mv", "transient_deep_mv", "margin_nbl_depth_mv", "margin_nbl_floor_mv",
-                  "samples"}
+                  "overlap_ps", "samples"}
 
 
 class RecordError(Exception):
@@ -55,16 +57,20 @@ class PrechargeSizes:
 
 @dataclass(frozen=True)
 class WriteDriverSizes:
-    logic_nmos_w:  Quantity
-    logic_pmos_w:  Quantity
-    pulldown_w:    Quantity
-    switch_w:      Quantity
-    hold_w:        Quantity
-    driver_nmos_w: Quantity
-    driver_pmos_w: Quantity
-    delay_l:       Quantity
-    delay_stages:  int
-    length:        Quantity
+    logic_nmos_w:       Quantity
+    logic_pmos_w:       Quantity
+    select_nmos_w:      Quantity
+    pulldown_w:         Quantity
+    switch_w:           Quantity
+    hold_w:             Quantity
+    driver_nmos_w:      Quantity
+    driver_pmos_w:      Quantity
+    switch_nand_nmos_w: Quantity
+    switch_nand_pmos_w: Quantity
+    sense_nmos_w:       Quantity
+    sense_pmos_w:       Quantity
+    bbm_stages:         int
+    length:             Quantity
 
 
 @dataclass(frozen=True)
@@ -108,9 +114,9 @@ def _stages(path, table, section, key):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, int):
         raise RecordError(f"{path}: [{section}] {key} = {value!r} is not a whole number")
-    # An odd count would invert boost_en.
-    if value < 2 or value % 2:
-        raise RecordError(f"{path}: [{section}] {key} = {value} must be an even count of at least 2")
+    # An even count would turn the boost driver's edge against the switch's.
+    if value < 1 or not value % 2:
+        raise RecordError(f"{path}: [{section}] {key} = {value} must be an odd count of at least 1")
     return value
 
 
@@ -158,16 +164,20 @@ def read_record(path=DEFAULT_RECORD):
         length      = length("precharge", "length_um"),
     )
     write_driver = WriteDriverSizes(
-        logic_nmos_w  = width("write_driver", "logic_nmos_w_um"),
-        logic_pmos_w  = width("write_driver", "logic_pmos_w_um"),
-        pulldown_w    = width("write_driver", "pulldown_w_um"),
-        switch_w      = width("write_driver", "switch_w_um"),
-        hold_w        = width("write_driver", "hold_w_um"),
-        driver_nmos_w = width("write_driver", "driver_nmos_w_um"),
-        driver_pmos_w = width("write_driver", "driver_pmos_w_um"),
-        delay_l       = length("write_driver", "delay_l_um"),
-        delay_stages  = _stages(path, _table(path, data, "write_driver"), "write_driver", "delay_stages"),
-        length        = length("write_driver", "length_um"),
+        logic_nmos_w       = width("write_driver", "logic_nmos_w_um"),
+        logic_pmos_w       = width("write_driver", "logic_pmos_w_um"),
+        select_nmos_w      = width("write_driver", "select_nmos_w_um"),
+        pulldown_w         = width("write_driver", "pulldown_w_um"),
+        switch_w           = width("write_driver", "switch_w_um"),
+        hold_w             = width("write_driver", "hold_w_um"),
+        driver_nmos_w      = width("write_driver", "driver_nmos_w_um"),
+        driver_pmos_w      = width("write_driver", "driver_pmos_w_um"),
+        switch_nand_nmos_w = width("write_driver", "switch_nand_nmos_w_um"),
+        switch_nand_pmos_w = width("write_driver", "switch_nand_pmos_w_um"),
+        sense_nmos_w       = width("write_driver", "sense_nmos_w_um"),
+        sense_pmos_w       = width("write_driver", "sense_pmos_w_um"),
+        bbm_stages         = _stages(path, _table(path, data, "write_driver"), "write_driver", "bbm_stages"),
+        length             = length("write_driver", "length_um"),
     )
 
     # The side is drawn as recorded, also below the kit's least square, so that

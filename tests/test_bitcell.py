@@ -81,6 +81,14 @@ def test_lef_has_every_pin_and_the_cell_size(kit):
     assert "  OBS\n" in text
 
 
+def test_lef_size_is_the_boundary_when_a_well_runs_past_it(kit):
+    canvas, geometry = draw_bitcell(kit, read_record().bitcell)
+    canvas.box("NWell", -0.2, 0.0, geometry.width + 0.3, geometry.height / 2)
+    text = lef_text(kit, canvas.layout, canvas.cell, BITCELL_PORTS)
+    assert f"SIZE {geometry.width:.3f} BY {geometry.height:.3f} ;" in text
+    assert "ORIGIN -0.000 -0.000 ;" in text or "ORIGIN 0.000 0.000 ;" in text
+
+
 def test_lef_refuses_a_port_without_a_label(kit):
     canvas, _ = draw_bitcell(kit, read_record().bitcell)
     with pytest.raises(ValueError, match="SPARE"):

@@ -4,6 +4,7 @@
 
 import dataclasses
 import json
+import re
 from types import SimpleNamespace
 
 import klayout.db as kdb
@@ -27,11 +28,11 @@ PERIPHERY    = ("precharge", "write_driver", "boost_cap")
 
 
 def second_record():
-    """The committed record with two delay stages and a 1.60 um MIM side."""
+    """The committed record with three break-before-make stages and a 1.60 um MIM side."""
     record = read_record()
     return dataclasses.replace(
         record,
-        write_driver = dataclasses.replace(record.write_driver, delay_stages=2),
+        write_driver = dataclasses.replace(record.write_driver, bbm_stages=3),
         boost_cap    = dataclasses.replace(record.boost_cap, mim_side=Quantity(1.60, um)),
     )
 
@@ -110,7 +111,17 @@ def test_every_second_row_is_mirrored_about_its_tie_edge(built):
 def test_column_is_one_pitch_wide(built, frame):
     _, _, canvas, geometry = built
     assert geometry.width == frame.pitch
-    assert canvas.cell.dbbox().width() == pytest.approx(frame.pitch)
+    # Only the write driver's well may run past the edge, to merge with the
+    # next column's, and by no more than its enclosure of P diffusion less
+    # half an Activ space.
+    layout, cell = canvas.layout, canvas.cell
+    for index in layout.layer_indexes():
+        extent = cell.dbbox_per_layer(index)
+        if extent.empty():
+            continue
+        name = layout.get_info(index)
+        reach = 0.205 if (name.layer, name.datatype) == canvas.kit.layer("NWell") else 0.0
+        assert extent.left >= -reach - 1e-9 and extent.right <= frame.pitch + reach + 1e-9, str(name)
     boundary = canvas.region("prBoundary").bbox()
     assert (boundary.width() * 0.001, boundary.height() * 0.001) == pytest.approx((frame.pitch, geometry.height))
 
@@ -172,7 +183,7 @@ def test_word_lines_sit_on_their_rows(built):
     _, drawn, canvas, geometry = built
     height = drawn["bitcell"][1].height
     for layer, text, x, y in text_shapes(canvas, canvas.cell):
-        if text.startswith("WL"):
+        if re.fullmatch(r"WL\d+", text):
             row = int(text[2:])
             assert geometry.rows[row] < y * 0.001 < geometry.rows[row] + height
 

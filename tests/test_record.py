@@ -23,16 +23,20 @@ equalise_w_um  = 0.40
 length_um      = 0.13
 
 [write_driver]
-logic_nmos_w_um  = 0.30
-logic_pmos_w_um  = 0.45
-pulldown_w_um    = 1.00
-switch_w_um      = 1.00
-hold_w_um        = 0.60
-driver_nmos_w_um = 1.00
-driver_pmos_w_um = 1.50
-delay_l_um       = 0.50
-delay_stages     = 6
-length_um        = 0.13
+logic_nmos_w_um       = 0.30
+logic_pmos_w_um       = 0.45
+select_nmos_w_um      = 0.60
+pulldown_w_um         = 1.00
+switch_w_um           = 1.00
+hold_w_um             = 0.60
+driver_nmos_w_um      = 1.00
+driver_pmos_w_um      = 1.50
+switch_nand_nmos_w_um = 0.60
+switch_nand_pmos_w_um = 0.90
+sense_nmos_w_um       = 0.50
+sense_pmos_w_um       = 1.00
+bbm_stages            = 3
+length_um             = 0.13
 
 [boost_cap]
 mim_side_um = 1.36
@@ -63,13 +67,17 @@ def test_committed_record_reads():
     ("equalise_w_um  = 0.40\n",   "",                          r"\[precharge\] has no field equalise_w_um"),
     ("precharge_w_um = 0.60",      "precharge_w_um = -0.60",    r"\[precharge\] precharge_w_um = -0.6 must be positive"),
     ("precharge_w_um = 0.60",      "precharge_w_um = 0.603",    r"\[precharge\] precharge_w_um = 0.603 um is off"),
-    ("switch_w_um      = 1.00\n", "",                          r"\[write_driver\] has no field switch_w_um"),
-    ("switch_w_um      = 1.00",    "switch_w_um      = -1.00",  r"\[write_driver\] switch_w_um = -1.0 must be positive"),
-    ("driver_pmos_w_um = 1.50",    "driver_pmos_w_um = 1.502",  r"\[write_driver\] driver_pmos_w_um = 1.502 um is off"),
-    ("delay_stages     = 6",       "delay_stages     = 5",      "must be an even count"),
-    ("delay_stages     = 6",       "delay_stages     = 0",      "must be an even count"),
-    ("delay_stages     = 6",       "delay_stages     = 6.0",    "not a whole number"),
-    ("delay_stages     = 6",       "delay_stages     = true",   "not a whole number"),
+    ("switch_w_um           = 1.00\n", "",                          r"\[write_driver\] has no field switch_w_um"),
+    ("switch_nand_pmos_w_um = 0.90\n", "",                          r"\[write_driver\] has no field switch_nand_pmos_w_um"),
+    ("switch_w_um           = 1.00",    "switch_w_um           = -1.00",  r"\[write_driver\] switch_w_um = -1.0 must be positive"),
+    ("driver_pmos_w_um      = 1.50",    "driver_pmos_w_um      = 1.502",  r"\[write_driver\] driver_pmos_w_um = 1.502 um is off"),
+    ("bbm_stages            = 3",       "bbm_stages            = 4",      "must be an odd count"),
+    ("bbm_stages            = 3",       "bbm_stages            = 0",      "must be an odd count"),
+    ("bbm_stages            = 3",       "bbm_stages            = -1",     "must be an odd count"),
+    ("bbm_stages            = 3",       "bbm_stages            = 3.0",    "not a whole number"),
+    ("bbm_stages            = 3",       "bbm_stages            = true",   "not a whole number"),
+    ("bbm_stages            = 3",       "delay_stages          = 4",      r"\[write_driver\] has no field bbm_stages"),
+    ("sense_pmos_w_um       = 1.00\n", "",                          r"\[write_driver\] has no field sense_pmos_w_um"),
     ("mim_side_um = 1.36\n",      "",                          r"\[boost_cap\] has no field mim_side_um"),
     ("mim_side_um = 1.36",         "mim_side_um = -1.36",       r"\[boost_cap\] mim_side_um = -1.36 must be positive"),
     ("mim_side_um = 1.36",         "mim_side_um = 1.362",       r"\[boost_cap\] mim_side_um = 1.362 um is off"),

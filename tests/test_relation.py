@@ -3,11 +3,14 @@
 # ======================================================================
 
 import subprocess
+from collections import Counter
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from lerassist.sizing.assist import RelationError
+from lerassist.sizing import relation
+from lerassist.sizing.assist import RelationError, fC
 from lerassist.sizing.relation import (check, check_residual, couplings, find_corner, load, off_percent, verdict,
                                        worst_off)
 from lerassist.units import Quantity, mV
@@ -86,6 +89,21 @@ def test_residual_just_inside_and_past_2_percent(residual, passes):
     else:
         with pytest.raises(RelationError, match="not under 2 % of VDD"):
             check_residual(Quantity(residual, mV), 0.9)
+
+
+# Switch gate side 1.5 fF of overlap, 1.2 fF to NBLT and 0.3 fF to BL; kick
+# side 0.1 and 0.05 fF. At 0.9 V the hand figure is 0.9 x (3.0 - 0.15) fC.
+DEVICES = {"pd_cgg": 1e-15, "pd_cgdol": 0.0, "pd_cgsol": 0.0, "pd_cjd": 0.0, "pd_cjs": 0.0,
+           "off_cjd": 0.0, "off_cgdol": 1.5e-15, "off_cdd": 0.0}
+PAIRS   = Counter({("bl", "vss"): 5.0, ("nblt", "vss"): 4.0, ("nblt", "xdrv_swt"): 1.2, ("bl", "xdrv_swt"): 0.3,
+                   ("nblt", "xdrv_kt"): 0.1, ("bl", "xdrv_kt"): 0.05})
+
+
+def test_switch_charge_counts_the_whole_gate_swing_less_the_kick(kit, record, tmp_path, monkeypatch):
+    monkeypatch.setattr(relation, "device_figures", lambda *args: DEVICES)
+    monkeypatch.setattr(relation, "junction_capacitance", lambda *args, **kwargs: SimpleNamespace(drains=()))
+    parts = relation.relation_terms(kit, record, PAIRS, find_corner("tt_m40"), 0.9, Quantity(0, mV), tmp_path)
+    assert parts.terms.qsw.m_as(fC) == pytest.approx(0.9 * (1.5 + 1.2 + 0.3 - 0.1 - 0.05))
 
 
 def test_unknown_corner_fails():

@@ -12,10 +12,13 @@ from click.testing import CliRunner
 
 from lerassist.cli import main
 from lerassist.kit import load_kit
+from lerassist.netlist import column16_cells
 from lerassist.record import RecordError, read_record, record_text
-from lerassist.sizing.sizer import (LABELS, Edge, Margins, Point, SizerError, Window, centre_side, chain_met,
-                                    depth_range, least_met, margins, node_worst, relation_side, release_met,
-                                    Scratch, grid_crossing, schematic_cells, walk, window, with_side)
+from lerassist.sizing.sizer import (LABELS, TRIGGERS, AssistStage, Edge, Margins, Overlap, Point, SizerError,
+                                    Trigger, Window, centre_side, depth_range, least_met, margins, node_worst,
+                                    overlap_met, overlap_worst, relation_side, release_met, resized, Scratch,
+                                    grid_crossing, schematic_cells, trigger_choice, trigger_of, walk, window,
+                                    with_side)
 from lerassist.spec import DEFAULT_LIMITS, read_spec
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -29,17 +32,19 @@ WINDOW         = Window(shallow = Edge("nbl_depth", (SHALLOW_CORNER,), 0.9, -100
 
 
 def depths(*values):
-    return {f"depth_{label}_mv": value for label, value in zip(LABELS, values)}
+    """Depths as given, and floors 10 mV below them."""
+    figures = {f"depth_{label}_mv": value for label, value in zip(LABELS, values)}
+    figures.update({f"floor_{label}_mv": value - 10.0 for label, value in zip(LABELS, values)})
+    return figures
 
 
 def nodes(worst):
     return {"node_t_mv": 2.0, "node_c_mv": worst, "node_late_t_mv": -3.0, "node_late_c_mv": 1.5}
 
 
-# The other writes' residuals lie below the given one, which is the worst.
-def chain(residual=4.0, wait=35.0):
-    figures = {f"residual_{label}_mv": residual - below for label, below in zip(LABELS, (10.0, 5.0, 20.0, 0.0))}
-    figures.update({f"boost_wait_{label}_ps": value for label, value in zip(LABELS, (150.0, 140.0, 90.0, wait))})
+def overlaps(*values, residual=40.0):
+    figures = {f"overlap_{label}_ps": value for label, value in zip(LABELS, values)}
+    figures.update({f"residual_{label}_mv": residual for label in LABELS})
     return figures
 
 
@@ -61,6 +66,7 @@ def linear_margins(shallow_slope, deep_slope, shallow_zero, deep_zero):
 
 # The worst shallow run is -145.4 mV and the worst deep run -255.5 mV, each
 # on a write other than the first, so that a swapped max or min is caught.
+# The deep edge is judged on that run's floor, 10 mV lower.
 RUNS = [
     (Point("shallow", SHALLOW_CORNER, 0.9, 1),     depths(-150.0, -145.4, -160.0, -170.0)),
     (Point("shallow", SHALLOW_CORNER, 0.9, 2),     depths(-180.0, -190.0, -175.0, -200.0)),
@@ -73,17 +79,19 @@ RUNS = [
 def test_margins_take_the_worst_run_of_each_edge(runs):
     found = margins(WINDOW, runs)
     assert found.shallow_mv == pytest.approx(45.4)
-    assert found.deep_mv == pytest.approx(44.5)
-    assert (found.shallowest, found.deepest) == (pytest.approx(-145.4), pytest.approx(-255.5))
+    assert found.deep_mv == pytest.approx(34.5)
+    assert (found.shallowest, found.deepest) == (pytest.approx(-145.4), pytest.approx(-265.5))
     assert found.shallow_at == "tt_cmin_125 0.9 V sample 1"
     assert found.deep_at == "ff_m40 1.32 V sample 1"
-    assert found.smaller == pytest.approx(44.5)
+    assert found.smaller == pytest.approx(34.5)
 
 
 @pytest.mark.parametrize("figures, message", [
     ({key: value for key, value in depths(-150.0, -160.0, -170.0, -180.0).items() if key != "depth_late_c_mv"},
      "printed no depth_late_c_mv"),
     (depths(-150.0, math.nan, -170.0, -180.0), "depth_c_mv = nan is not a number"),
+    ({key: value for key, value in depths(-150.0, -160.0, -170.0, -180.0).items() if key != "floor_t_mv"},
+     "printed no floor_t_mv"),
 ])
 def test_margins_refuse_a_missing_or_nan_depth(figures, message):
     runs = [(RUNS[0][0], figures), *RUNS[1:]]
@@ -98,11 +106,11 @@ def test_margins_need_a_deep_point():
 
 @pytest.mark.parametrize("values", [(-120.0, -200.0, -150.0, -180.0), (-180.0, -150.0, -200.0, -120.0)])
 def test_depth_range_in_both_orders(values):
-    assert depth_range(depths(*values), "tt_cmin_125 0.9 V") == (-120.0, -200.0)
+    assert depth_range(depths(*values), "tt_cmin_125 0.9 V") == (-120.0, -210.0)
 
 
 # ----------------------------------------------------------------------
-# Switch release and delay chain
+# Switch release
 # ----------------------------------------------------------------------
 
 # The limit is 2 % of VDD, 18 mV at 0.9 V, on the node's distance from ground.
@@ -119,75 +127,187 @@ def test_release_without_a_node_figure_fails():
         release_met(figures, 0.9, "ss_m40 0.9 V")
 
 
-# A negative residual means the opening switch already pulled the bitline
-# below ground, which is met.
-@pytest.mark.parametrize("residual, met", [(17.9, True), (18.1, False), (-30.0, True)])
-def test_chain_residual_just_inside_and_past_2_percent(residual, met):
-    assert chain_met(chain(residual=residual), 0.9) is met
+# ----------------------------------------------------------------------
+# Boost trigger
+# ----------------------------------------------------------------------
+
+SLOW  = SimpleNamespace(name="ss_m40")
+FAST  = SimpleNamespace(name="ff_m40")
+LIMIT = 500.0
+
+# The worst overlap, 610.0 ps, is on the second write of a slow sample.
+OVERLAP_RUNS = [
+    (Point("trigger", FAST, 0.9, 1), overlaps(900.0, 880.0, 870.0, 860.0)),
+    (Point("trigger", SLOW, 0.9, 3), overlaps(720.0, 610.0, 655.5, 700.0)),
+    (Point("trigger", SLOW, 0.9, 4), overlaps(640.0, 630.0, 615.0, 700.0)),
+]
 
 
-def test_chain_without_a_residual_is_not_met():
-    figures = chain()
-    del figures["residual_late_c_mv"]
-    assert chain_met(figures, 0.9) is False
+@pytest.mark.parametrize("runs", [OVERLAP_RUNS, OVERLAP_RUNS[::-1]], ids=["worst_middle", "worst_reversed"])
+def test_overlap_worst_takes_the_least_of_every_write(runs):
+    assert overlap_worst(runs) == Overlap(610.0, "ss_m40 0.9 V sample 3, write c")
 
 
-@pytest.mark.parametrize("wait, met", [(-5.0, False), (0.0, False), (1.0, True)])
-def test_chain_needs_the_boost_after_the_late_word_line(wait, met):
-    assert chain_met(chain(wait=wait), 0.9) is met
-    assert chain_met(chain(wait=wait), 1.32, late_only=True) is met
+@pytest.mark.parametrize("figures, message", [
+    ({key: value for key, value in overlaps(700.0, 700.0, 700.0, 700.0).items() if key != "overlap_late_c_ps"},
+     "the write bench printed no overlap_late_c_ps"),
+    (overlaps(700.0, math.nan, 700.0, 700.0), "overlap_c_ps = nan is not a number"),
+    (overlaps(700.0, 700.0, math.inf, 700.0), "overlap_late_t_ps = inf is not a number"),
+])
+def test_overlap_missing_or_garbled_fails(figures, message):
+    with pytest.raises(SizerError, match=message):
+        overlap_worst([*OVERLAP_RUNS, (Point("trigger", SLOW, 0.9, 5), figures)])
 
 
-def test_chain_without_a_wait_is_not_met():
-    figures = chain()
-    del figures["boost_wait_late_t_ps"]
-    assert chain_met(figures, 0.9) is False
+@pytest.mark.parametrize("least, met", [(499.9, False), (500.0, True)])
+def test_overlap_just_past_the_limit(least, met):
+    found = overlap_worst([(Point("trigger", SLOW, 0.9, 1), overlaps(least, 800.0, 800.0, 800.0))])
+    assert overlap_met(found, LIMIT) is met
+    if met:
+        assert trigger_choice([TRIGGERS[0]], [found], LIMIT) == TRIGGERS[0]
+    else:
+        with pytest.raises(SizerError, match="worst overlap is 499.9 ps against 500 ps"):
+            trigger_choice([TRIGGERS[0]], [found], LIMIT)
 
 
-def test_late_only_ignores_the_residual():
-    figures = chain(residual=30.0)
-    assert chain_met(figures, 1.32, late_only=True) is True
-    del figures["residual_t_mv"]
-    assert chain_met(figures, 1.32, late_only=True) is True
+def test_triggers_in_the_order_of_preference():
+    assert [(each.stages, each.nmos_w, each.pmos_w) for each in TRIGGERS] == [
+        (stages, nmos, pmos) for stages in (5, 3, 1) for nmos, pmos in ((1.0, 2.0), (1.5, 2.5))]
+
+
+# The five-stage triggers miss, so three stages with the 1.0/2.0 um gate
+# are chosen although 1.5/2.5 um also meets.
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_takes_the_most_stages_then_the_least_gate(reverse):
+    def least(trigger):
+        return 450.0 if trigger.stages == 5 else 560.0 + 10.0 * trigger.pmos_w
+
+    candidates = list(TRIGGERS[::-1] if reverse else TRIGGERS)
+    found = [Overlap(least(each), "ss_m40 0.9 V sample 1, write t") for each in candidates]
+    assert trigger_choice(candidates, found, LIMIT) == Trigger(3, 1.0, 2.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_with_none_met_names_the_worst_overlap(reverse):
+    candidates = [Trigger(5, 1.0, 2.0), Trigger(1, 1.5, 2.5)]
+    found = [Overlap(320.5, "ss_m40 0.9 V sample 7, write late_t"), Overlap(480.0, "sf_m40 0.9 V sample 2, write c")]
+    if reverse:
+        candidates, found = candidates[::-1], found[::-1]
+    with pytest.raises(SizerError, match=r"worst overlap is 320.5 ps against 500 ps, at ss_m40 0.9 V sample 7, "
+                                         r"write late_t with 5 stages, sense 1/2 um"):
+        trigger_choice(candidates, found, LIMIT)
+
+
+def test_trigger_after_the_flip_is_refused():
+    """A trigger that meets the 2 % residual only by firing after the cell has flipped (R1, T1) is refused.
+
+    At 0.9 V its bitline is 10 mV above ground at boost start, inside 18 mV,
+    but the boost starts 300 ps before the word line falls. A trigger that
+    trips during the fight, 45 mV above ground, is chosen instead although
+    it has fewer stages.
+    """
+    late  = (Point("trigger", SLOW, 0.9, 6), overlaps(300.0, 700.0, 640.0, 900.0, residual=10.0))
+    fight = (Point("trigger", SLOW, 0.9, 6), overlaps(620.0, 760.0, 700.0, 950.0, residual=45.0))
+    candidates = [Trigger(5, 1.0, 2.0), Trigger(3, 1.0, 2.0)]
+    found = [overlap_worst([late]), overlap_worst([fight])]
+
+    with pytest.raises(SizerError, match="worst overlap is 300.0 ps"):
+        trigger_choice(candidates[:1], found[:1], LIMIT)
+    assert trigger_choice(candidates, found, LIMIT) == Trigger(3, 1.0, 2.0)
+
+
+def stepped(least_by_trigger, failing=None):
+    """An assist stage less its runs, whose write runs give the least overlap of each trigger."""
+    judged = []
+
+    def trigger_overlap(cells, tag):
+        judged.append(cells)
+        if cells == failing:
+            raise SizerError(f"write runs of {tag}: 1 of 96 runs failed")
+        return Overlap(least_by_trigger[cells], "ss_m40 0.9 V sample 1, write t")
+
+    stage = SimpleNamespace(trigger_overlap=trigger_overlap, overlap_limit=LIMIT, say=lambda text: None)
+    return stage, judged
+
+
+# The walk from the three-stage start finds nothing at one stage, so the
+# five-stage triggers that it skipped are judged and one of them is chosen.
+def test_trigger_step_judges_the_skipped_triggers_when_the_walk_finds_none():
+    least = {each: 400.0 for each in TRIGGERS} | {Trigger(5, 1.5, 2.5): 520.0}
+    stage, judged = stepped(least)
+    chosen, found = AssistStage.trigger_step(stage, lambda each: each, Trigger(3, 1.0, 2.0), "p2_trigger")
+    assert chosen == Trigger(5, 1.5, 2.5)
+    assert found.least_ps == 520.0
+    assert sorted(judged, key=TRIGGERS.index) == list(TRIGGERS)
+
+
+def test_trigger_step_stops_on_a_failed_run():
+    least = {each: 600.0 for each in TRIGGERS}
+    stage, judged = stepped(least, failing=Trigger(5, 1.0, 2.0))
+    with pytest.raises(SizerError, match="1 of 96 runs failed"):
+        AssistStage.trigger_step(stage, lambda each: each, TRIGGERS[0], "p1_trigger")
+    assert judged == [Trigger(5, 1.0, 2.0)]
+
+
+def test_trigger_step_takes_its_supply_and_limit_from_the_rows(tmp_path):
+    spec  = read_spec(PROJECT / DEFAULT_LIMITS)
+    stage = AssistStage(load_kit(), spec, read_record(RECORD), 1.32, ["tt", "ss", "ff", "sf", "fs"], tmp_path,
+                        COMMAND)
+    assert stage.trigger_vdd == 0.9
+    assert stage.overlap_limit == 500.0
+    assert stage.trigger_corners == spec.row("write_ok").corners
+    assert len(stage.trigger_corners) == 12
+
+
+def test_resized_trigger_reaches_the_netlist():
+    record = resized(read_record(RECORD), trigger=Trigger(3, 1.5, 2.5))
+    assert trigger_of(record) == Trigger(3, 1.5, 2.5)
+    text = column16_cells(record)
+    assert "XNBBMT3 KT BBMT2 VSS VSS" in text
+    assert "XNBBMT4" not in text
+    assert "XNSENSET SENSET BL VSS VSS sg13_lv_nmos w=1.500u" in text
 
 
 # ----------------------------------------------------------------------
 # Choice rules
 # ----------------------------------------------------------------------
 
+SWITCH_WIDTHS = [2.0, 2.25, 2.5, 2.75, 3.0]
+
+
 def test_least_met_takes_the_first_passing_candidate():
-    assert least_met((2, 4, 6, 8, 10), [False, False, True, False, True], "delay-chain length") == 6
-    with pytest.raises(SizerError, match="no delay-chain length in 2, 4 meets"):
-        least_met((2, 4), [False, False], "delay-chain length")
+    assert least_met(SWITCH_WIDTHS, [False, False, True, False, True], "switch width") == 2.5
+    with pytest.raises(SizerError, match="no switch width in 2.0, 2.25 meets"):
+        least_met(SWITCH_WIDTHS[:2], [False, False], "switch width")
 
 
 def counted(least):
     calls = []
 
-    def met(count):
-        calls.append(count)
-        return count >= least
+    def met(width):
+        calls.append(width)
+        return width >= least
 
     return met, calls
 
 
 @pytest.mark.parametrize("start, least, chosen, asked", [
-    (6, 4, 4, [6, 4, 2]),
-    (6, 6, 6, [6, 4]),
-    (10, 2, 2, [10, 8, 6, 4, 2]),
-    (4, 8, 8, [4, 6, 8]),
+    (2.5, 2.25, 2.25, [2.5, 2.25, 2.0]),
+    (2.5, 2.5, 2.5, [2.5, 2.25]),
+    (3.0, 2.0, 2.0, [3.0, 2.75, 2.5, 2.25, 2.0]),
+    (2.25, 2.75, 2.75, [2.25, 2.5, 2.75]),
 ])
 def test_walk_steps_down_while_met_and_up_when_the_start_fails(start, least, chosen, asked):
     met, calls = counted(least)
-    assert walk([2, 4, 6, 8, 10], start, met, "delay-chain length") == chosen
+    assert walk(SWITCH_WIDTHS, start, met, "switch width") == chosen
     assert calls == asked
 
 
 def test_walk_with_nothing_met_fails():
-    met, calls = counted(12)
-    with pytest.raises(SizerError, match="no delay-chain length from 6 to 10 meets"):
-        walk([2, 4, 6, 8, 10], 6, met, "delay-chain length")
-    assert calls == [6, 8, 10]
+    met, calls = counted(3.25)
+    with pytest.raises(SizerError, match="no switch width from 2.5 to 3.0 meets"):
+        walk(SWITCH_WIDTHS, 2.5, met, "switch width")
+    assert calls == [2.5, 2.75, 3.0]
 
 
 # ----------------------------------------------------------------------
@@ -303,6 +423,8 @@ SIZING = {
     "cboost_ff":           27.345,
     "margin_nbl_depth_mv": 45.4,
     "margin_nbl_floor_mv": 44.5,
+    "overlap_ps":          612.345,
+    "overlap_at":          "ss_m40 0.9 V sample 3, write late_t",
     "samples":             40,
 }
 

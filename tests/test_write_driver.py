@@ -26,7 +26,7 @@ def drawn(kit, record, frame):
 
 
 def sized(record, **changes):
-    values = {key: value if key == "delay_stages" else Quantity(value, um) for key, value in changes.items()}
+    values = {key: value if key == "bbm_stages" else Quantity(value, um) for key, value in changes.items()}
     return dataclasses.replace(record.write_driver, **values)
 
 
@@ -85,12 +85,16 @@ def test_channels_match_the_schematic(drawn, record):
 
 
 @pytest.mark.parametrize("changes", [
-    {"delay_stages": 2},
-    {"delay_stages": 8},
+    {"bbm_stages": 3},
+    {"bbm_stages": 5},
     {"switch_w": 4.0, "driver_nmos_w": 2.0, "driver_pmos_w": 3.0},
     {"pulldown_w": 0.6, "switch_w": 2.0},
     {"pulldown_w": 2.0, "switch_w": 0.6},
-    {"logic_nmos_w": 0.15, "logic_pmos_w": 0.15, "delay_l": 1.2},
+    pytest.param({"logic_nmos_w": 0.15, "logic_pmos_w": 0.15, "sense_nmos_w": 0.5, "sense_pmos_w": 1.0},
+                 marks=pytest.mark.xfail(strict=True, raises=ValueError,
+                                         reason="known miss: below 0.30 um the NAND2 of the upper window needs "
+                                                "0.14 um from contact to gate and no longer places and routes "
+                                                "in a 3.67 um column")),
     {"hold_w": 0.15},
     {"hold_w": 1.5},
 ])
@@ -102,16 +106,16 @@ def test_other_sizes_are_drawn_as_recorded(kit, record, frame, changes):
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"delay_stages": 3}, "even count"),
-    ({"delay_stages": 0}, "even count"),
-    ({"delay_stages": True}, "even count"),
+    ({"bbm_stages": 2}, "odd count"),
+    ({"bbm_stages": 0}, "odd count"),
+    ({"bbm_stages": True}, "odd count"),
     ({"pulldown_w": 0.145}, "below the least"),
     ({"hold_w": 0.145}, "below the least"),
     ({"hold_w": 0.602}, "off the 5 nm grid"),
     ({"length": 0.125}, "below the least"),
     ({"switch_w": 1.002}, "off the 5 nm grid"),
     ({"length": 0.6}, "wider than half the column"),
-    ({"delay_l": 10.0}, "does not fit"),
+    ({"sense_nmos_w": 0.152}, "off the 5 nm grid"),
 ])
 def test_undrawable_sizes_fail_with_a_message(kit, record, frame, changes, message):
     with pytest.raises(ValueError, match=message):

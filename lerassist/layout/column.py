@@ -371,9 +371,9 @@ def check_drawn(record, drawn):
     if abs(drawn["boost_cap"][1].mim_side - side) > EPSILON:
         raise ValueError(f"boost_cap was drawn with a {drawn['boost_cap'][1].mim_side:g} um MIM side, "
                          f"the record gives {side:g} um")
-    if drawn["write_driver"][1].delay_stages != record.write_driver.delay_stages:
-        raise ValueError(f"write_driver was drawn with {drawn['write_driver'][1].delay_stages} delay stages, "
-                         f"the record gives {record.write_driver.delay_stages}")
+    if drawn["write_driver"][1].bbm_stages != record.write_driver.bbm_stages:
+        raise ValueError(f"write_driver was drawn with {drawn['write_driver'][1].bbm_stages} break-before-make "
+                         f"stages, the record gives {record.write_driver.bbm_stages}")
     return pitch
 
 
@@ -503,7 +503,7 @@ def draw_column16(kit, record, drawn, name="column16"):
     canvas.pin(layer, "PRE_N", *where["XPRE"].place(box))
 
     driver_pins = drawn_pins(driver_canvas)
-    for port in ("WE", "CSEL", "DIN"):
+    for port in ("WE", "WLEN", "CSEL", "DIN"):
         layer, box, _ = driver_pins[port]
         canvas.pin(layer, port, *where["XDRV"].place(box))
 

@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass, field
 
 from lerassist.layout.primitives import Canvas, snap
-from lerassist.netlist import delay_nets
+from lerassist.netlist import bbm_nets
 from lerassist.units import to_float, um
 
 EPSILON = 1e-6
@@ -19,22 +19,27 @@ WIRE_LAYERS = {METAL2: "Metal2", METAL3: "Metal3"}
 # Left nets and their right images; SWT_LOW is the part of SWT in the bottom window
 MIRRORED_NETS = {
     "BL": "BLB", "NBLT": "NBLC", "BOOSTT": "BOOSTC", "SELT": "SELC", "SELT_N": "SELC_N",
-    "SWT": "SWC", "SWT_LOW": "SWC_LOW", "KT": "KC", "DIN_N": "DIN",
+    "SWT": "SWC", "SWT_LOW": "SWC_LOW", "KT": "KC", "SENSET": "SENSEC",
+    **{f"BBMT{stage}": f"BBMC{stage}" for stage in range(1, 9)},
 }
-SELF_MIRRORED_NETS = ("EN", "BOOST_EN")
+SELF_MIRRORED_NETS = ("BOOST_EN",)
 
 # Least supply rail width
 RAIL_WIDTH = 0.30
 
 # Output track (index into the left half's Metal2 tracks) and direction of the
-# driver, KT inverter, SWT NAND, SELT inverter and SELT NAND. The first that
-# places and routes is kept.
+# boost driver, the break-before-make inverters, the SWT NAND and the SELT
+# NAND. The first that places and routes is kept.
 SIDE_LAYOUTS = (
-    ((0, -1), (1, -1), (1, 1), (0, -1), (1, -1)),
-    ((1, 1), (1, 1), (1, 1), (0, -1), (1, 1)),
-    ((2, 1), (0, -1), (1, -1), (0, -1), (1, -1)),
-    ((1, 1), (1, 1), (1, -1), (0, -1), (1, 1)),
+    ((0, -1), (1, -1), (1, 1), (1, -1)),
+    ((1, 1), (1, 1), (1, 1), (1, 1)),
+    ((2, 1), (0, -1), (1, -1), (1, -1)),
+    ((1, 1), (1, 1), (1, -1), (1, 1)),
 )
+
+# The sensing inverter takes its output on the second track and its gate pad
+# on the first, from where a Metal1 stretch reaches the bitline.
+SENSE_LAYOUT = (1, 1)
 
 # Routing rows between the shared logic and the upper side bands
 CHANNEL_ROWS   = 4
@@ -84,7 +89,7 @@ class WriteDriverGeometry:
     crossing_window:    tuple
     switch_band:        tuple
     hold_band:          tuple
-    delay_stages:       int
+    bbm_stages:         int
 
 
 # ----------------------------------------------------------------------
@@ -578,23 +583,24 @@ class Cell:
             found["b"] = snap(self.anchor + self.direction * pitch)
         return found
 
-    def draw(self, rules, sheet, frame, columns, bounds):
-        """Devices and Metal1 in band coordinates; returns the pins as router candidates."""
-        pins = {}
-        outputs = {}
-
-        # Strips and contacts
+    def draw_devices(self, rules, sheet, frame):
+        """Both strips with their contacts, and the gate poly from end cap to end cap."""
         for items, bottom in ((self.n_items, frame.n_bottom), (self.p_items, frame.p_bottom)):
             draw_strip(sheet, rules, items, bottom, self.reach)
             for item in items:
                 if isinstance(item, Term) and item.contacted:
                     contact_column(sheet, rules, item, bottom)
-
-        # Gate poly, end cap to end cap
         p_gates = [item for item in self.p_items if isinstance(item, Gate)]
         for n_gate, p_gate in zip(self.gates, p_gates):
             sheet.box("GatPoly", n_gate.x - n_gate.length / 2, frame.n_bottom - rules.endcap,
                       n_gate.x + n_gate.length / 2, frame.p_bottom + p_gate.width + rules.endcap)
+
+    def draw(self, rules, sheet, frame, columns, bounds):
+        """Devices and Metal1 in band coordinates; returns the pins as router candidates."""
+        pins = {}
+        outputs = {}
+
+        self.draw_devices(rules, sheet, frame)
 
         # Sources to the rails
         bar = rules.contact / 2
@@ -652,6 +658,122 @@ class Cell:
                     found.append(Candidate(other, row, shapes=(stretch,)))
             pins[self.nets[role]] = found
         return pins
+
+
+class Nand3(Cell):
+    """A three-input NAND across a full-width band, its gates and output on router tracks.
+
+    The P strip alternates output and supply terminals, so the second output
+    drops through the gap between the B and C pads to a jog along the top of
+    the N strip. The gates sit on tracks far enough apart that every pad
+    lands its Via1 on its own gate.
+    """
+
+    columns: tuple = ()
+
+    def build(self, rules):
+        nets, length = self.nets, self.length
+        upper, lower = nets["y"] + "_X", nets["y"] + "_Y"
+        self.n_items = [Term(nets["y"]), Gate(nets["a"], length, self.n_width), Term(upper, contacted=False),
+                        Gate(nets["b"], length, self.n_width), Term(lower, contacted=False),
+                        Gate(nets["c"], length, self.n_width), Term("VSS")]
+        self.p_items = [Term(nets["y"]), Gate(nets["a"], length, self.p_width), Term("VDD"),
+                        Gate(nets["b"], length, self.p_width), Term(nets["y"]),
+                        Gate(nets["c"], length, self.p_width), Term("VDD")]
+        for items in (self.n_items, self.p_items):
+            terminal_heights(rules, items)
+        output, gate_a, gate_b, gate_c = self.columns
+        reach = clearance(rules, [self.n_items[5:], self.p_items[5:]], 1, 0) + length / 2
+        end = gate_c + self.direction * reach
+        places = (output, gate_a, snap((gate_a + gate_b) / 2), gate_b, snap((gate_b + gate_c) / 2), gate_c,
+                  snap(end))
+        for items in (self.n_items, self.p_items):
+            for item, x in zip(items, places):
+                item.x = x
+
+    def fits(self, rules, width):
+        """Whether the terminals clear their gates, the pads clear each other, and the cell fits the band."""
+        strips = [self.n_items, self.p_items]
+        for index in (0, 2, 4, 6):
+            for gate_index in (index - 1, index + 1):
+                if 0 < gate_index < 6:
+                    gap = abs(self.n_items[index].x - self.n_items[gate_index].x) - self.length / 2
+                    if gap < clearance(rules, strips, index, gate_index) - EPSILON:
+                        return False
+        pad_half = rules.gate_pad[0] / 2
+        bar = rules.contact / 2
+        output, gate_a, gate_b, gate_c = self.columns
+        second = self.p_items[4].x
+        near = [(output, gate_a, bar + pad_half), (second, gate_b, bar + pad_half),
+                (second, gate_c, bar + pad_half), (gate_a, gate_b, 2 * pad_half), (gate_b, gate_c, 2 * pad_half)]
+        if any(abs(x1 - x2) < half + rules.metal1_space - EPSILON for x1, x2, half in near):
+            return False
+        poly = rules.poly_pad / 2 + self.length / 2 + rules.poly_space
+        if abs(gate_b - gate_a) < poly - EPSILON or abs(gate_c - gate_b) < poly - EPSILON:
+            return False
+        low, high = self.extent(rules)
+        margin = rules.active_space / 2
+        return low >= margin - EPSILON and high <= width - margin + EPSILON
+
+    def input_columns(self, rules):
+        return dict(zip("abc", self.columns[1:]))
+
+    def draw(self, rules, sheet, frame, columns, bounds):
+        pins = {}
+
+        self.draw_devices(rules, sheet, frame)
+
+        # Sources to the rails
+        bar = rules.contact / 2
+        source = self.n_items[6]
+        sheet.box("Metal1", source.x - bar, 0.0, source.x + bar, source.contacts[1])
+        for item in (self.p_items[2], self.p_items[6]):
+            sheet.box("Metal1", item.x - bar, item.contacts[0], item.x + bar, frame.height)
+
+        # Output bar, and the second P output down to a jog along the N strip
+        n_output, p_output, second = self.n_items[0], self.p_items[0], self.p_items[4]
+        sheet.box("Metal1", n_output.x - bar, n_output.contacts[0], n_output.x + bar, p_output.contacts[1])
+        jog_top = frame.n_top - rules.bar_inset
+        jog_bottom = jog_top - rules.metal1_width
+        sheet.box("Metal1", second.x - bar, jog_bottom, second.x + bar, second.contacts[1])
+        sheet.box("Metal1", min(second.x, n_output.x) - bar, jog_bottom, max(second.x, n_output.x) + bar, jog_top)
+
+        # Output via on the N or P part of the bar
+        via_x, via_y = rules.via1_pad
+        candidates = []
+        for row in frame.n_rows + frame.p_rows:
+            if n_output.contacts[0] - EPSILON <= row <= p_output.contacts[1] + EPSILON and \
+                    not jog_bottom - via_y / 2 - rules.metal1_space < row < jog_top + via_y / 2 + rules.metal1_space:
+                pad = ("Metal1", n_output.x - via_x / 2, row - via_y / 2, n_output.x + via_x / 2, row + via_y / 2)
+                candidates.append(Candidate(n_output.x, row, shapes=(pad,)))
+        pins[self.nets["y"]] = candidates
+
+        # Gate pads on their own gates
+        pad_x, pad_y = rules.gate_pad
+        half_poly = rules.poly_pad / 2
+        row = frame.gap_row
+        for role, gate in zip("abc", self.gates):
+            sheet.box("GatPoly", gate.x - half_poly, row - half_poly, gate.x + half_poly, row + half_poly)
+            sheet.square("Cont", gate.x, row, rules.contact)
+            sheet.box("Metal1", gate.x - pad_x / 2, row - pad_y / 2, gate.x + pad_x / 2, row + pad_y / 2)
+            pins[self.nets[role]] = [Candidate(gate.x, row)]
+        return pins
+
+
+def place_nand3(rules, cell, columns, width, toward):
+    """The first output and gate tracks, walking toward +1 or -1, on which the NAND3 fits the band."""
+    ordered = sorted(columns, reverse=toward < 0)
+    for first in range(len(ordered)):
+        for second in range(first + 1, len(ordered)):
+            for third in range(second + 1, len(ordered)):
+                for fourth in range(third + 1, len(ordered)):
+                    cell.columns = (ordered[first], ordered[second], ordered[third], ordered[fourth])
+                    cell.direction = toward
+                    cell.anchor = ordered[first]
+                    cell.build(rules)
+                    if cell.fits(rules, width):
+                        return cell
+    raise PlacementError(f"the NAND3 driving {cell.nets['y']} does not fit the column")
 
 
 def fit_half(rules, cell, axis):
@@ -1328,11 +1450,12 @@ def draw_switch_row(rules, frame, edge, columns, size):
 # Rails, ties, wells and implants
 # ----------------------------------------------------------------------
 
-def draw_rail(rules, sheet, width, y, net):
-    """A Metal1 rail across the cell over a tie of the rail's own kind."""
+def draw_rail(rules, sheet, width, y, net, inset=None):
+    """A Metal1 rail across the cell over a tie of the rail's own kind, inset from both edges."""
     # Rail and tie strip
     half = rules.tie_half
-    inset = rules.active_space / 2 if net == "VSS" else rules.well_around_tie
+    least = rules.active_space / 2 if net == "VSS" else rules.well_around_tie
+    inset = least if inset is None else max(least, inset)
     sheet.box("Metal1", 0.0, y - RAIL_WIDTH / 2, width, y + RAIL_WIDTH / 2)
     sheet.box("Activ", inset, y - half, width - inset, y + half)
 
@@ -1358,7 +1481,17 @@ def draw_band_wells(rules, sheet, plan, width):
     frame = plan.frame
     low = frame.p_bottom - rules.well_around_p
     high = frame.height + rules.tie_half + rules.well_around_tie
-    sheet.box("NWell", 0.0, plan.y(low), width, plan.y(high))
+
+    # A NAND3 spans the band, and its P strip may end closer to the cell edge
+    # than the well enclosure, so the well runs on past the edge there. The
+    # neighbouring column's band lies at the same height and merges with it.
+    left, right = 0.0, width
+    for cell in plan.cells:
+        strip = [item.x for item in cell.p_items if isinstance(item, Term)]
+        half = rules.contact_region / 2
+        left = min(left, snap(min(strip) - half - rules.well_around_p))
+        right = max(right, snap(max(strip) + half + rules.well_around_p))
+    sheet.box("NWell", left, plan.y(low), right, plan.y(high))
     sheet.box("pSD", 0.0, plan.y(frame.p_bottom - rules.psd_around_gate), width, plan.y(frame.psd_top))
 
 
@@ -1381,15 +1514,19 @@ def draw_bands(rules, sheet, plans, columns, bounds):
 def check_sizes(rules, sizes):
     """Sizes in um, or ValueError for one that can't be drawn."""
     values = {
-        "logic_nmos_w":  sizes.logic_nmos_w,
-        "logic_pmos_w":  sizes.logic_pmos_w,
-        "pulldown_w":    sizes.pulldown_w,
-        "switch_w":      sizes.switch_w,
-        "hold_w":        sizes.hold_w,
-        "driver_nmos_w": sizes.driver_nmos_w,
-        "driver_pmos_w": sizes.driver_pmos_w,
-        "delay_l":       sizes.delay_l,
-        "length":        sizes.length,
+        "logic_nmos_w":       sizes.logic_nmos_w,
+        "logic_pmos_w":       sizes.logic_pmos_w,
+        "select_nmos_w":      sizes.select_nmos_w,
+        "pulldown_w":         sizes.pulldown_w,
+        "switch_w":           sizes.switch_w,
+        "hold_w":             sizes.hold_w,
+        "driver_nmos_w":      sizes.driver_nmos_w,
+        "driver_pmos_w":      sizes.driver_pmos_w,
+        "switch_nand_nmos_w": sizes.switch_nand_nmos_w,
+        "switch_nand_pmos_w": sizes.switch_nand_pmos_w,
+        "sense_nmos_w":       sizes.sense_nmos_w,
+        "sense_pmos_w":       sizes.sense_pmos_w,
+        "length":             sizes.length,
     }
 
     # Widths and lengths
@@ -1399,28 +1536,29 @@ def check_sizes(rules, sizes):
             value = to_float(quantity, um)
         except (AttributeError, TypeError, ValueError) as error:
             raise ValueError(f"write_driver {name} = {quantity!r} is not a length ({error})") from None
-        least = rules.poly_width if name in ("delay_l", "length") else rules.active_width
+        least = rules.poly_width if name == "length" else rules.active_width
         if not math.isfinite(value) or value < least - EPSILON:
             raise ValueError(f"write_driver {name} = {value:g} um is below the least {least:g} um")
         if not rules.on_grid(value):
             raise ValueError(f"write_driver {name} = {value:g} um is off the {rules.grid * 1000:g} nm grid")
         found[name] = round(value, 6)
 
-    # Delay stages
-    stages = sizes.delay_stages
-    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 2 or stages % 2:
-        raise ValueError(f"write_driver delay_stages = {stages!r} must be an even count of at least 2")
+    # Break-before-make stages
+    stages = sizes.bbm_stages
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1 or not stages % 2:
+        raise ValueError(f"write_driver bbm_stages = {stages!r} must be an odd count of at least 1")
     return found
 
 
 def track_columns(rules, frame):
-    """Track centres of the left half: a Metal3-only track over BL, then Metal2 and Metal3 tracks."""
+    """Track centres of the left half: a Metal3-only track over BL, the Metal2 and Metal3 tracks
+    that take pins, and the wire tracks between those and the axis."""
     axis = frame.pitch / 2
     pad_x = rules.pad[0]
     _, bitline_right = frame.bitline_boxes["BL"]
     first = snap(bitline_right + rules.metal_space + pad_x / 2)
 
-    # The inner track also takes the hold device's VDD stack, whose Via1
+    # The inner pin track also takes the hold device's VDD stack, whose Via1
     # landing must keep a Metal1 space from the VSS line on the axis. At some
     # pitches that is the tighter bound.
     inner_limit = min(axis - pad_x / 2 - rules.metal_space / 2,
@@ -1432,34 +1570,48 @@ def track_columns(rules, frame):
         raise ValueError(f"a {frame.pitch:g} um column holds {len(columns)} Metal2 tracks a half, "
                          f"and the write driver needs 3")
 
+    # Past the Via1 bound a track still fits a track pitch from its mirror
+    # image. It takes wires, Via2s and supply drops onto the rails, but no
+    # pin, since a Via1 landing there could meet the supply bars of a cell
+    # that runs on to the axis.
+    wire_limit = axis - rules.track_pitch / 2
+    wires = []
+    while (wires or columns)[-1] + rules.track_pitch <= wire_limit + EPSILON:
+        wires.append(snap((wires or columns)[-1] + rules.track_pitch))
+
     # The outer track carries no via, so it keeps only the metal pitch.
     edge = snap(max(first - rules.track_pitch, pad_x / 2 + rules.metal_space / 2))
     if first - edge < pad_x + rules.metal_space - EPSILON:
         raise ValueError("the column is too narrow for a Metal3 track beside the bitline")
-    return edge, columns
+    return edge, columns, wires
 
 
-def side_plans(rules, size, columns, layout, axis):
-    """Side bands of the left half: driver and KT inverter above the bottom edge, bottom up, and
-    SELT NAND, SELT inverter and SWT NAND below the strip, bottom up."""
+def side_plans(rules, size, stages, columns, layout, axis):
+    """Side bands of the left half: boost driver and break-before-make inverters above the bottom
+    edge, bottom up, and SELT NAND, SWT NAND and sensing inverter below the strip, bottom up."""
     logic = (size["logic_nmos_w"], size["logic_pmos_w"])
-    specs = [
-        ("inverter", {"a": "KT", "y": "BOOSTT"}, (size["driver_nmos_w"], size["driver_pmos_w"])),
-        ("inverter", {"a": "SWT", "y": "KT"}, logic),
-        ("nand2", {"a": "BOOST_EN", "b": "SELT", "y": "SWT"}, logic),
-        ("inverter", {"a": "SELT_N", "y": "SELT"}, logic),
-        ("nand2", {"a": "EN", "b": "DIN_N", "y": "SELT_N"}, logic),
+    driver, inverter, switch, select = layout
+    lower = [("inverter", {"a": "KT", "y": "BOOSTT"}, (size["driver_nmos_w"], size["driver_pmos_w"]), driver)]
+    lower += [("inverter", {"a": a, "y": y}, logic, inverter) for a, y in reversed(bbm_nets("T", stages))]
+    upper = [
+        ("nand2", {"a": "SELT_N", "b": "SWT", "y": "SELT"}, logic, select),
+        ("nand2", {"a": "SENSET", "b": "BOOST_EN", "y": "SWT"}, (size["switch_nand_nmos_w"], size["switch_nand_pmos_w"]),
+         switch),
+        ("inverter", {"a": "BL", "y": "SENSET"}, (size["sense_nmos_w"], size["sense_pmos_w"]), SENSE_LAYOUT),
     ]
-    plans = []
-    for (kind, nets, (n_width, p_width)), (track, direction) in zip(specs, layout):
-        cell = Cell(kind, columns[track], direction, nets, n_width, p_width, size["length"])
-        cell.build(rules)
-        fit_half(rules, cell, axis)
-        plans.append(BandPlan([cell], flipped=False))
+
+    def plans_of(specs):
+        plans = []
+        for kind, nets, (n_width, p_width), (track, direction) in specs:
+            cell = Cell(kind, columns[track], direction, nets, n_width, p_width, size["length"])
+            cell.build(rules)
+            fit_half(rules, cell, axis)
+            plans.append(BandPlan([cell], flipped=False))
+        return plans
 
     # The bottom window starts on the VSS edge rail and the top one ends on the
     # strip's VSS rail.
-    lower, upper = plans[:2], plans[2:][::-1]
+    lower, upper = plans_of(lower), plans_of(upper)
     for index, plan in enumerate(lower):
         plan.flipped = bool(index % 2)
     for index, plan in enumerate(upper):
@@ -1467,80 +1619,43 @@ def side_plans(rules, size, columns, layout, axis):
     return lower, upper
 
 
-def delay_cells(rules, columns, width, stages, logic, delay_length):
-    """The boost_en chain as inverters, and whether two of them fit a band.
-
-    Two stages share a band when one fits beside its output track in half
-    the column; a longer one takes a band of its own, output on the right half.
-    """
-    margin = rules.active_space / 2
-    cells = [Cell("inverter", columns[-1], 1, {"a": a, "y": y}, *logic, delay_length)
-             for a, y in delay_nets(stages)]
-    probe = cells[0]
-    probe.build(rules)
-    if probe.extent(rules)[0] >= margin - EPSILON:
-        return cells, True
-    for anchor in (snap(width - columns[1]), snap(width - columns[0])):
-        probe.anchor = anchor
-        probe.build(rules)
-        if probe.extent(rules)[0] >= margin - EPSILON:
-            for cell in cells:
-                cell.anchor = anchor
-            return cells, False
-    raise ValueError(f"delay length {delay_length:g} um does not fit a {width:g} um column")
-
-
-def shared_plans(rules, size, stages, columns, width):
-    """The boost_en chain, then the EN and DIN logic under the channel, bottom up."""
+def shared_plans(rules, size, columns, width):
+    """Data inverter, boost_en inverter and the three enable NANDs under the channel, bottom up."""
     axis = width / 2
-    a_track, b_track, c_track = columns[0], columns[1], columns[-1]
+    a_track, b_track = columns[0], columns[1]
     mirror = lambda x: snap(width - x)
     logic = (size["logic_nmos_w"], size["logic_pmos_w"])
+    select = (size["select_nmos_w"], size["logic_pmos_w"])
     length = size["length"]
-    din = Cell("inverter", b_track, 1, {"a": "DIN", "y": "DIN_N"}, *logic, length)
-    enable = Cell("inverter", mirror(a_track), 1, {"a": "EN_N", "y": "EN"}, *logic, length)
-    nand = Cell("nand2", b_track, 1, {"a": "WE", "b": "CSEL", "y": "EN_N"}, *logic, length)
-    rows = [[din, enable], [nand]]
+    cell_columns = [x for x in columns] + [mirror(x) for x in reversed(columns)]
 
-    # The chain runs away from the channel on the right half and back on the
-    # left, so that boost_en ends next to the side bands that it feeds.
-    chain, paired = delay_cells(rules, columns, width, stages, logic, size["delay_l"])
-    if paired:
-        climb, descent = chain[:stages // 2], chain[stages // 2:][::-1]
+    # Inverters beside each other under the channel
+    data = Cell("inverter", b_track, 1, {"a": "DIN", "y": "DIN_N"}, *logic, length)
+    enable = Cell("inverter", mirror(a_track), 1, {"a": "BOOST_EN_N", "y": "BOOST_EN"}, *logic, length)
+    rows = [[data, enable]]
 
-        # Climbing stages turn their sources to the axis where they fit, so
-        # that a neighbour running on to the axis meets a supply terminal.
-        probe = climb[0]
-        probe.anchor, probe.direction = mirror(a_track), 1
-        probe.build(rules)
-        facing = probe.extent(rules)[0] >= axis + rules.active_space / 2 - EPSILON
-        for cell in climb:
-            cell.anchor, cell.direction = (mirror(a_track), 1) if facing else (mirror(c_track), -1)
-        for cell in descent:
-            cell.anchor, cell.direction = c_track, 1
-        rows[1].append(climb[0])
-        for k, cell in enumerate(descent):
-            rows.append([cell] + ([climb[k + 1]] if k + 1 < len(climb) else []))
-    else:
-        rows += [[cell] for cell in chain]
+    # The side selects lie nearest the channel, which their outputs cross, and
+    # the boost_en NAND lies below them, its output on the right half.
+    nands = [
+        ({"a": "WE", "b": "CSEL", "c": "DIN_N", "y": "SELT_N"}, 1),
+        ({"a": "WE", "b": "CSEL", "c": "DIN", "y": "SELC_N"}, -1),
+        ({"a": "WE", "b": "CSEL", "c": "WLEN", "y": "BOOST_EN_N"}, -1),
+    ]
+    for nets, toward in nands:
+        cell = Nand3("nand3", 0.0, toward, nets, *select, length)
+        rows.append([place_nand3(rules, cell, cell_columns, width, toward)])
 
-    plans = [BandPlan(cells, flipped=bool(index % 2)) for index, cells in enumerate(rows)]
-    for plan in plans:
-        for cell in plan.cells:
-            cell.build(rules)
-        if len(plan.cells) == 2:
-            for cell, other in (plan.cells, plan.cells[::-1]):
-                if fit_half(rules, cell, axis):
-                    if not other.supply_toward(axis):
-                        raise PlacementError(f"the cells driving {cell.nets['y']} and {other.nets['y']} "
-                                             f"meet on the axis with unlike terminals")
-                    other.reach = axis
-        else:
-            low, high = plan.cells[0].extent(rules)
-            if low < rules.active_space / 2 - EPSILON or high > width - rules.active_space / 2 + EPSILON:
-                raise ValueError(f"the inverter driving {plan.cells[0].nets['y']} does not fit the column")
+    plans = [BandPlan(cells, flipped=False) for cells in rows]
+    for cell in rows[0]:
+        cell.build(rules)
+    for cell, other in (rows[0], rows[0][::-1]):
+        if fit_half(rules, cell, axis):
+            if not other.supply_toward(axis):
+                raise PlacementError(f"the cells driving {cell.nets['y']} and {other.nets['y']} "
+                                     f"meet on the axis with unlike terminals")
+            other.reach = axis
 
-    # Bottom up, EN and DIN logic last under the channel, starting on VSS
+    # Bottom up, the inverters last under the channel, starting on VSS
     plans = plans[::-1]
     for index, plan in enumerate(plans):
         plan.flipped = bool(index % 2)
@@ -1587,10 +1702,11 @@ def draw_placed(kit, sizes, frame, name, layout):
     width = frame.pitch
     axis = width / 2
     mirror = lambda x: snap(width - x)
-    edge, columns = track_columns(rules, frame)
+    edge, columns, wires = track_columns(rules, frame)
+    tie_inset = snap(edge + rules.poly_pad / 2 + rules.poly_to_active)
     half_columns = [edge] + columns
-    all_columns = half_columns + [mirror(x) for x in reversed(half_columns)]
-    cell_columns = [x for x in all_columns if abs(x - edge) > EPSILON and abs(x - mirror(edge)) > EPSILON]
+    all_columns = half_columns + wires + [mirror(x) for x in reversed(half_columns + wires)]
+    cell_columns = columns + [mirror(x) for x in reversed(columns)]
     pad_x, pad_y = rules.pad
     half_wire = rules.metal_width / 2
     half_track = frame.boost_track_width / 2
@@ -1600,8 +1716,8 @@ def draw_placed(kit, sizes, frame, name, layout):
     # window, switch row
     # ------------------------------------------------------------------
 
-    lower, upper = side_plans(rules, size, columns, layout, axis)
-    shared = shared_plans(rules, size, sizes.delay_stages, columns, width)
+    lower, upper = side_plans(rules, size, sizes.bbm_stages, columns, layout, axis)
+    shared = shared_plans(rules, size, columns, width)
     first_rail = snap(edge_clearance(rules, lower[0].bottom_net))
     lower_top = stack_bands(rules, lower, first_rail)
     shared_top = stack_bands(rules, shared, lower_top)
@@ -1619,6 +1735,7 @@ def draw_placed(kit, sizes, frame, name, layout):
     lower_pins = draw_bands(rules, side_sheet, lower, half_columns, side_bounds)
     lower_pins["SWT_LOW"] = lower_pins.pop("SWT")
     upper_pins = draw_bands(rules, side_sheet, upper, half_columns, side_bounds)
+    upper_pins.pop("BL")
     shared_sheet = Sheet()
     shared_pins = draw_bands(rules, shared_sheet, shared, cell_columns,
                              lambda cell: (columns[0], columns[-1]) if cell.anchor < axis
@@ -1632,7 +1749,7 @@ def draw_placed(kit, sizes, frame, name, layout):
              + [(upper_base, upper[0].bottom_net)] + [(plan.top, plan.top_net) for plan in upper])
     common = Sheet()
     for y, net in rails:
-        draw_rail(rules, common, width, y, net)
+        draw_rail(rules, common, width, y, net, tie_inset if abs(y - strip_rail) < EPSILON else None)
     for plan in lower + shared + upper:
         draw_band_wells(rules, common, plan, width)
 
@@ -1647,6 +1764,40 @@ def draw_placed(kit, sizes, frame, name, layout):
     fixed = list(strip.fixed)
     fixed += track_landing(rules, side_sheet, frame, "NBLT", strip.node_x, strip.stack_row)
     fixed += track_landing(rules, side_sheet, frame, "BOOSTT", boost_x, boost_row)
+
+    # ------------------------------------------------------------------
+    # Bitline down to the sensing gate
+    # ------------------------------------------------------------------
+
+    # The strip's VSS rail takes its supply drop on the outer track, the one
+    # track that the NBL track leaves free, so the bitline can't cross that
+    # rail in metal. It drops to poly on the hold gate's row instead, and the
+    # poly runs under the rail, through a gap in its tie, to the sensing
+    # gate's pad row.
+    sense_band = upper[-1]
+    sense_row = sense_band.y(sense_band.frame.gap_row)
+    bitline_left, bitline_right = frame.bitline_boxes["BL"]
+    bitline_x = snap((bitline_left + bitline_right) / 2)
+    if abs(bitline_x - edge) > EPSILON:
+        raise PlacementError("the bitline does not lie on the outer track")
+    half_poly = rules.poly_pad / 2
+    half_line = rules.poly_width / 2
+    bridge_row = strip.gate_row
+    extension = (bitline_left, snap(bridge_row - pad_y / 2), bitline_right, strip.bitline_bottom)
+    side_sheet.box(frame.bitline_layer, *extension)
+    # The Metal1 pad keeps half a space from the cell edge and runs inwards
+    # along the row for its area.
+    pad_left = snap(rules.metal1_space / 2)
+    pad_right = snap(pad_left + rules.up(rules.metal1_area / rules.gate_pad[1]))
+    side_sheet.box("Metal1", pad_left, bridge_row - rules.gate_pad[1] / 2, pad_right,
+                   bridge_row + rules.gate_pad[1] / 2)
+    side_sheet.square("Via1", bitline_x, bridge_row, rules.via1)
+    side_sheet.square("Cont", bitline_x, bridge_row, rules.contact)
+    side_sheet.box("GatPoly", bitline_x - half_poly, bridge_row - half_poly, bitline_x + half_poly,
+                   bridge_row + half_poly)
+    side_sheet.box("GatPoly", bitline_x - half_line, sense_row, bitline_x + half_line, bridge_row)
+    side_sheet.box("GatPoly", bitline_x - half_line, sense_row - half_poly, columns[0], sense_row + half_poly)
+    fixed.append((frame.bitline_layer, "BL", extension))
 
     # ------------------------------------------------------------------
     # Hold gates, crossed between the rail and the gate row
@@ -1734,14 +1885,19 @@ def draw_placed(kit, sizes, frame, name, layout):
     # Input pins on Metal2 from the left edge, under the NBL track
     # ------------------------------------------------------------------
 
-    # DIN and WE land on their gate pads on the first track; CSEL comes in on
-    # the next row of the NAND band and the router takes it to its pad.
-    din_band, nand_band = shared[-1], shared[-2]
+    # DIN lands on its gate pad on the first track. WE, CSEL and WLEN come in
+    # on the rows about the boost_en NAND's pad row, and the router takes
+    # them to the three NANDs.
+    din_band, nand_band = shared[-1], shared[0]
     nand_gap = nand_band.y(nand_band.frame.gap_row)
+    near_gap = sorted((y for y in nand_band.rows() if abs(y - nand_gap) > EPSILON), key=lambda y: abs(y - nand_gap))
+    if len(near_gap) < 3:
+        raise PlacementError("the boost_en NAND's band has too few rows for the inputs")
     input_rows = {
         "DIN":  din_band.y(din_band.frame.gap_row),
-        "WE":   nand_gap,
-        "CSEL": min((y for y in nand_band.rows() if abs(y - nand_gap) > EPSILON), key=lambda y: abs(y - nand_gap)),
+        "WE":   near_gap[0],
+        "CSEL": near_gap[1],
+        "WLEN": near_gap[2],
     }
     input_pins = {}
     for net, row in input_rows.items():
@@ -1809,7 +1965,8 @@ def draw_placed(kit, sizes, frame, name, layout):
             net.twin = MIRRORED_NETS[name]
         elif name in SELF_MIRRORED_NETS:
             net.twin = name
-    order = ["BOOSTT", "SELT", "SWT", "SWT_LOW", "KT", "SELT_N", "EN", "BOOST_EN", "DIN_N", "DIN"]
+    order = ["BOOSTT", "SELT", "SWT", "SWT_LOW", "KT", "SENSET", "SELT_N", "SELC_N", "BOOST_EN", "BOOST_EN_N",
+             "DIN_N", "DIN", "WE", "CSEL", "WLEN"]
     ordered = [nets[name] for name in order if name in nets]
     ordered += [net for name, net in nets.items() if name not in order]
 
@@ -1906,7 +2063,7 @@ def draw_placed(kit, sizes, frame, name, layout):
         height            = height,
         bitline_layer     = frame.bitline_layer,
         bitline_boxes     = dict(frame.bitline_boxes),
-        bitline_bottom    = strip.bitline_bottom,
+        bitline_bottom    = extension[1],
         boost_track_layer = frame.boost_track_layer,
         boost_track_width = frame.boost_track_width,
         boost_tracks      = dict(frame.boost_tracks),
@@ -1923,6 +2080,6 @@ def draw_placed(kit, sizes, frame, name, layout):
         crossing_window   = crossing_window,
         switch_band       = (strip.rail, height),
         hold_band         = strip.hold_band,
-        delay_stages      = sizes.delay_stages,
+        bbm_stages        = sizes.bbm_stages,
     )
     return canvas, geometry

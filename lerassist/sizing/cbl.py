@@ -1077,7 +1077,11 @@ def wire_part(kit, geometry):
 
 @dataclass(frozen=True)
 class Drain:
-    """One kind of device with its drain on the bitline, and its bias apart from the bitline."""
+    """One kind of device with its drain on the bitline, and its bias apart from the bitline.
+
+    A device of the sensing gate has its gate on the bitline instead, and
+    then drain names the bias of its drain.
+    """
     name:   str
     model:  str
     width:  Quantity
@@ -1086,6 +1090,7 @@ class Drain:
     gate:   str
     source: str
     body:   str
+    drain:  str = ""
 
 
 @dataclass(frozen=True)
@@ -1120,8 +1125,9 @@ class JunctionParts:
 
 
 def bitline_drains(record, rows=ROWS):
-    """The devices on BL: the access devices of every row, precharge, equaliser, the driver's pull-down and
-    the hold-up of the other side, which is off while BL is written."""
+    """The devices on BL: the access devices of every row, precharge, equaliser, the driver's pull-down, the
+    hold-up of the other side, which is off while BL is written, and the gates of the sensing inverter, whose
+    output is high while BL is low."""
     if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
         raise SizingError(f"rows = {rows!r} must be a whole number of at least 1")
     cell, precharge, driver = record.bitcell, record.precharge, record.write_driver
@@ -1131,6 +1137,8 @@ def bitline_drains(record, rows=ROWS):
         Drain("equalise",  PMOS, precharge.equalise_w,  precharge.length, 1,    "HIGH", "HIGH", "HIGH"),
         Drain("pulldown",  NMOS, driver.pulldown_w,     driver.length,    1,    "LOW",  "LOW",  "LOW"),
         Drain("hold",      PMOS, driver.hold_w,         driver.length,    1,    "HIGH", "HIGH", "HIGH"),
+        Drain("sense_n",   NMOS, driver.sense_nmos_w,   driver.length,    1,    "",     "LOW",  "LOW",  "HIGH"),
+        Drain("sense_p",   PMOS, driver.sense_pmos_w,   driver.length,    1,    "",     "HIGH", "HIGH", "HIGH"),
     )
 
 
@@ -1146,8 +1154,10 @@ def junction_deck(drains, bitline_v, method):
         else:
             level = (f"pwl(0 {low:.10g} {STEP_START_NS:g}n {low:.10g} "
                      f"{STEP_END_NS:g}n {high:.10g})")
-        lines += [f"v{drain.name} D{drain.name.upper()} 0 {level}",
-                  f"x{drain.name} D{drain.name.upper()} {drain.gate} {drain.source} {drain.body} {drain.model} "
+        node = f"D{drain.name.upper()}"
+        terminals = f"{drain.drain} {node}" if drain.drain else f"{node} {drain.gate}"
+        lines += [f"v{drain.name} {node} 0 {level}",
+                  f"x{drain.name} {terminals} {drain.source} {drain.body} {drain.model} "
                   f"w={to_float(drain.width, um):.3f}u l={to_float(drain.length, um):.3f}u"]
 
     lines += [".control"]
@@ -1155,10 +1165,17 @@ def junction_deck(drains, bitline_v, method):
         lines += ["op"]
         for drain in drains:
             instance = f"@n.x{drain.name}.n{drain.model}"
-            lines += [f"let {drain.name}_junction = {instance}[cjd]",
-                      f"let {drain.name}_overlap = {instance}[cgdol]",
-                      f"let {drain.name}_intrinsic = {instance}[cdd]",
-                      f"print {drain.name}_junction {drain.name}_overlap {drain.name}_intrinsic"]
+            if drain.drain:
+                # A gate on the bitline has no junction. PSP's cgg leaves
+                # out the overlaps, so both are added as the overlap part.
+                lines += [f"let {drain.name}_junction = 0",
+                          f"let {drain.name}_overlap = {instance}[cgdol] + {instance}[cgsol]",
+                          f"let {drain.name}_intrinsic = {instance}[cgg]"]
+            else:
+                lines += [f"let {drain.name}_junction = {instance}[cjd]",
+                          f"let {drain.name}_overlap = {instance}[cgdol]",
+                          f"let {drain.name}_intrinsic = {instance}[cdd]"]
+            lines += [f"print {drain.name}_junction {drain.name}_overlap {drain.name}_intrinsic"]
     else:
         first, last = WINDOW_NS
         lines += [f"tran 5p {last + 0.5:g}n"]

@@ -35,7 +35,7 @@ KICK    = "xdrv_kt"
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 NUMBER    = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-BL_DRAINS = ("access", "precharge", "equalise", "hold")
+BL_DRAINS = ("access", "precharge", "equalise", "hold", "sense_n", "sense_p")
 FIGURES   = ("residual_mv", "depth_bitline_mv", "depth_node_mv", "depth_wl_up_mv")
 
 
@@ -82,7 +82,7 @@ def load(pairs, net, moving):
 # ----------------------------------------------------------------------
 
 def device_deck(sizes):
-    """The pull-down on with both ends at 0 V, the switch off, and the switch on for its threshold."""
+    """The pull-down on with both ends at 0 V, and the switch off."""
     size = f"w={to_float(sizes.pulldown_w, um):.3f}u l={to_float(sizes.length, um):.3f}u"
     gate = f"w={to_float(sizes.switch_w, um):.3f}u l={to_float(sizes.length, um):.3f}u"
     lines = ["* relation_devices   pull-down and switch at the boost's bias",
@@ -90,9 +90,8 @@ def device_deck(sizes):
              "vlow  LOW  0 0",
              f"xpd   LOW HIGH LOW LOW {NMOS} {size}",
              f"xoff  LOW LOW  LOW LOW {NMOS} {gate}",
-             f"xon   LOW HIGH LOW LOW {NMOS} {gate}",
              ".control", "op"]
-    names = {"pd": ("cgg", "cgdol", "cgsol", "cjd", "cjs"), "off": ("cjd", "cgdol", "cdd"), "on": ("vth",)}
+    names = {"pd": ("cgg", "cgdol", "cgsol", "cjd", "cjs"), "off": ("cjd", "cgdol", "cdd")}
     for device, parameters in names.items():
         for parameter in parameters:
             lines += [f"let {device}_{parameter} = @n.x{device}.n{NMOS}[{parameter}]",
@@ -148,13 +147,15 @@ def relation_terms(kit, record, pairs, corner, vdd, vres, root, node_wired=True)
     pulldown = sum(femto(f"pd_{name}") for name in ("cgg", "cgdol", "cgsol", "cjd", "cjs"))
     switch   = sum(femto(f"off_{name}") for name in ("cjd", "cgdol", "cdd"))
 
-    # The switch drains what its gate edge couples while it conducts, so only
-    # the part below its threshold stays on the node. The kick net rises
-    # after the switch is open and takes charge back.
-    threshold = devices["on_vth"]
+    # The switch charge counts the gate's whole swing. Counting only the part
+    # below the switch's threshold, which suited the slower switch gate of
+    # the earlier driver, left the relation 10 to 14 % shallow of the
+    # extracted transients at tt_m40, tt_125, ss_m40 and ff_m40, and the
+    # whole swing within 5 %. The kick net rises after the switch is open
+    # and takes charge back.
     gate_side = femto("off_cgdol") + coupling(pairs, NODE, SWITCH) + coupling(pairs, BITLINE, SWITCH)
     kick_side = coupling(pairs, NODE, KICK) + coupling(pairs, BITLINE, KICK)
-    qsw = threshold * gate_side - vdd * kick_side
+    qsw = vdd * (gate_side - kick_side)
 
     terms = BoostTerms(vdd=Quantity(vdd, V), cboost=Quantity(cboost, fF),
                        cbl=Quantity(wire_bl + drain_total, fF), cnode=Quantity(wire_nbl + pulldown + switch, fF),

@@ -16,7 +16,6 @@ from pathlib import Path
 import numpy
 from scipy.optimize import brentq
 
-from lerassist.build import build_column16
 from lerassist.netlist import column16_cells
 from lerassist.record import RecordError, record_text
 from lerassist.sizing import cbl, extraction
@@ -27,14 +26,17 @@ from lerassist.spice.runner import PROJECT, Run, SpiceError, run_batch
 from lerassist.units import Quantity, degC, fF, mV, to_float, um
 
 NBL_DECK        = PROJECT / "benches" / "nbl.sp"
+WRITE_DECK      = PROJECT / "benches" / "write.sp"
 CONFIG_FILES    = ("signoff/column16.toml", "signoff/column16.limits.toml")
 LABELS          = ("t", "c", "late_t", "late_c")
-MAY_FAIL        = tuple(f"boost_{label}" for label in LABELS)
+NBL_MAY_FAIL    = tuple(f"boost_{label}" for label in LABELS)
+WRITE_MAY_FAIL  = tuple(f"tcross_{label}" for label in LABELS) + NBL_MAY_FAIL
 
 RESIDUAL        = 0.02            # of VDD
 SWITCH_STEP     = 0.25            # um
 SWITCH_COUNT    = 9
-STAGE_COUNTS    = (2, 4, 6, 8, 10)
+BBM_STAGES      = (1, 3, 5)
+SENSE_GATES     = ((1.0, 2.0), (1.5, 2.5))     # nmos, pmos in um
 SIDE_HIGH       = 3.0             # um
 GROWTH          = 1.25
 SEARCH_SAMPLES  = 8             # three edge corners, so 24 runs fill eight cores thrice
@@ -44,11 +46,16 @@ ROWS            = 16
 SWITCH_CORNER = "ss_m40"
 DEPTH_ROW     = "nbl_depth"
 FLOOR_ROW     = "nbl_floor"
-CHAIN_ROW     = "write_ok"
+TRIGGER_ROW   = "write_ok"
+OVERLAP_ROW   = "boost_overlap"
 
 
 class SizerError(Exception):
     """A stop of the sizer; nothing is written."""
+
+
+class NothingMet(SizerError):
+    """No candidate of a step meets its condition."""
 
 
 # ----------------------------------------------------------------------
@@ -104,7 +111,7 @@ def window(spec, processes):
 
 
 # ----------------------------------------------------------------------
-# Figures of the nbl bench
+# Figures of the nbl and write benches
 # ----------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -119,9 +126,9 @@ class Point:
         return f"{self.corner.name} {self.vdd:g} V" + ("" if self.seed is None else f" sample {self.seed}")
 
 
-def _figure(figures, key, where):
+def _figure(figures, key, where, bench="nbl"):
     if key not in figures:
-        raise SizerError(f"{where}: the nbl bench printed no {key}")
+        raise SizerError(f"{where}: the {bench} bench printed no {key}")
     value = figures[key]
     if not math.isfinite(value):
         raise SizerError(f"{where}: {key} = {value} is not a number")
@@ -129,9 +136,14 @@ def _figure(figures, key, where):
 
 
 def depth_range(figures, where):
-    """Shallowest and deepest bitline of the four writes of one run, in mV."""
-    values = [_figure(figures, f"depth_{label}_mv", where) for label in LABELS]
-    return max(values), min(values)
+    """Shallowest depth and lowest floor of the four writes of one run, in mV.
+
+    The deep edge is judged on the floor, the bitline's lowest level over
+    the whole run, because that is what row nbl_floor binds.
+    """
+    depths = [_figure(figures, f"depth_{label}_mv", where) for label in LABELS]
+    floors = [_figure(figures, f"floor_{label}_mv", where) for label in LABELS]
+    return max(depths), min(floors)
 
 
 @dataclass(frozen=True)
@@ -175,31 +187,36 @@ def node_worst(figures, where):
     return max(abs(_figure(figures, f"node_{label}_mv", where)) for label in LABELS)
 
 
-def residual_worst(figures):
-    """The highest bitline at boost start, in mV, or None when a boost never started."""
-    values = [figures.get(f"residual_{label}_mv") for label in LABELS]
-    return None if None in values else max(values)
-
-
-def wait_least(figures):
-    """The least time from the late word line to boost start, in ps, or None without a boost."""
-    values = [figures.get(f"boost_wait_{label}_ps") for label in LABELS if label.startswith("late")]
-    return None if None in values else min(values)
-
-
 def release_met(figures, vdd, where):
     return node_worst(figures, where) <= RESIDUAL * vdd * 1000
 
 
-def chain_met(figures, vdd, late_only=False):
-    """The bitline within RESIDUAL of VDD of ground at boost start, and the boost after the late word line."""
-    wait = wait_least(figures)
-    if wait is None or wait <= 0:
-        return False
-    if late_only:
-        return True
-    residual = residual_worst(figures)
-    return residual is not None and residual <= RESIDUAL * vdd * 1000
+@dataclass(frozen=True)
+class Overlap:
+    least_ps: float
+    at:       str
+
+
+def overlap_worst(results):
+    """The least boost overlap of (point, figures) pairs of the write bench, with its run and write.
+
+    The residual at boost start is not judged here. A trigger that waits
+    for the bitline to reach ground fires after a slow cell has flipped,
+    so its small residual comes with a short overlap.
+    """
+    worst = None
+    for point, figures in results:
+        for label in LABELS:
+            value = _figure(figures, f"overlap_{label}_ps", point.name, "write")
+            if worst is None or value < worst.least_ps:
+                worst = Overlap(value, f"{point.name}, write {label}")
+    if worst is None:
+        raise SizerError("the trigger step has no write runs to judge")
+    return worst
+
+
+def overlap_met(overlap, limit):
+    return overlap.least_ps >= limit
 
 
 # ----------------------------------------------------------------------
@@ -211,7 +228,7 @@ def least_met(candidates, verdicts, what):
     for candidate, verdict in zip(candidates, verdicts):
         if verdict:
             return candidate
-    raise SizerError(f"no {what} in {', '.join(map(str, candidates))} meets its condition")
+    raise NothingMet(f"no {what} in {', '.join(map(str, candidates))} meets its condition")
 
 
 def walk(candidates, start, met, what):
@@ -224,7 +241,40 @@ def walk(candidates, start, met, what):
     for candidate in candidates[index + 1:]:
         if met(candidate):
             return candidate
-    raise SizerError(f"no {what} from {start} to {candidates[-1]} meets its condition")
+    raise NothingMet(f"no {what} from {start} to {candidates[-1]} meets its condition")
+
+
+@dataclass(frozen=True)
+class Trigger:
+    stages: int
+    nmos_w: float                   # um, sensing gate
+    pmos_w: float
+
+    @property
+    def name(self):
+        return f"{self.stages} stages, sense {self.nmos_w:g}/{self.pmos_w:g} um"
+
+
+def preference(trigger):
+    """More stages first, then the sensing gate with the least gate width on the bitline."""
+    return -trigger.stages, trigger.nmos_w + trigger.pmos_w, trigger.nmos_w
+
+
+TRIGGERS = tuple(sorted((Trigger(stages, nmos, pmos) for stages in BBM_STAGES for nmos, pmos in SENSE_GATES),
+                        key=preference))
+
+
+def trigger_choice(candidates, overlaps, limit):
+    """The preferred trigger whose least overlap reaches limit; a stop naming the worst overlap if none does."""
+    judged = list(zip(candidates, overlaps, strict=True))
+    if not judged:
+        raise SizerError("no trigger was judged")
+    met = [candidate for candidate, found in judged if overlap_met(found, limit)]
+    if met:
+        return min(met, key=preference)
+    candidate, found = min(judged, key=lambda pair: pair[1].least_ps)
+    raise SizerError(f"no trigger meets row {OVERLAP_ROW}: the worst overlap is {found.least_ps:.1f} ps "
+                     f"against {limit:g} ps, at {found.at} with {candidate.name}")
 
 
 def bracket(balance, low, high, start):
@@ -364,12 +414,19 @@ def schematic_cells(record, wiring):
     return text.replace(ENDS, wires + ENDS)
 
 
-def resized(record, switch_w=None, stages=None, side=None):
+def trigger_of(record):
+    driver = record.write_driver
+    return Trigger(driver.bbm_stages, round(to_float(driver.sense_nmos_w, um), 3),
+                   round(to_float(driver.sense_pmos_w, um), 3))
+
+
+def resized(record, switch_w=None, trigger=None, side=None):
     driver = record.write_driver
     if switch_w is not None:
         driver = replace(driver, switch_w=Quantity(switch_w, um))
-    if stages is not None:
-        driver = replace(driver, delay_stages=stages)
+    if trigger is not None:
+        driver = replace(driver, bbm_stages=trigger.stages, sense_nmos_w=Quantity(trigger.nmos_w, um),
+                         sense_pmos_w=Quantity(trigger.pmos_w, um))
     boost = record.boost_cap if side is None else replace(record.boost_cap, mim_side=Quantity(side, um))
     return replace(record, write_driver=driver, boost_cap=boost)
 
@@ -379,7 +436,7 @@ def resized(record, switch_w=None, stages=None, side=None):
 # ----------------------------------------------------------------------
 
 class Bench:
-    """nbl runs in one folder tree, with a count of the runs made."""
+    """nbl and write runs in one folder tree, with a count of the runs made."""
 
     def __init__(self, root, workers=None, progress=False):
         self.root     = Path(root)
@@ -388,15 +445,22 @@ class Bench:
         self.runs     = 0
 
     def nbl(self, jobs, tag):
-        """Figures of (point, cells) jobs, in order."""
-        runs = [Run(NBL_DECK, cells=cells, process=point.corner.process, vdd=point.vdd,
+        """Figures of (point, cells) jobs on the nbl bench, in order."""
+        return self.batch("nbl", NBL_DECK, NBL_MAY_FAIL, jobs, tag)
+
+    def write(self, jobs, tag):
+        """Figures of (point, cells) jobs on the write bench, in order."""
+        return self.batch("write", WRITE_DECK, WRITE_MAY_FAIL, jobs, tag)
+
+    def batch(self, bench, deck, may_fail, jobs, tag):
+        runs = [Run(deck, cells=cells, process=point.corner.process, vdd=point.vdd,
                     temp=to_float(point.corner.temperature, degC), seed=point.seed, cap=point.corner.mim or "typ",
-                    may_fail=MAY_FAIL, label=f"nbl_{tag}_{index}", minutes=10.0)
+                    may_fail=may_fail, label=f"{bench}_{tag}_{index}", minutes=10.0)
                 for index, (point, cells) in enumerate(jobs)]
         try:
             results = run_batch(runs, self.root / tag, workers=self.workers, progress=self.progress)
         except (SpiceError, ValueError) as error:
-            raise SizerError(f"nbl runs of {tag}: {error}") from None
+            raise SizerError(f"{bench} runs of {tag}: {error}") from None
         self.runs += len(runs)
         return results
 
@@ -442,6 +506,8 @@ class Scratch:
 
     def build(self, record, command):
         """Draws the candidate and returns the text of its sign-off extraction."""
+        from lerassist.build import build_column16
+
         self.record_path.parent.mkdir(parents=True, exist_ok=True)
         self.record_path.write_text(record_text(record, command, {}))
         self.extracted_path.unlink(missing_ok=True)
@@ -470,7 +536,7 @@ class Result:
 
 
 class AssistStage:
-    """Switch, delay chain and MIM side, sized on the schematic and again on the extraction."""
+    """Switch, boost trigger and MIM side, sized on the schematic and again on the extraction."""
 
     def __init__(self, kit, spec, record, vdd, processes, root, command, samples=SEARCH_SAMPLES,
                  confirm=CONFIRM_SAMPLES, workers=None, progress=False, say=print, kpex=PROJECT / extraction.KPEX):
@@ -490,12 +556,16 @@ class AssistStage:
         self.least     = to_float(kit.min_mim_side(), um)
         try:
             self.switch_corner = spec.corner(SWITCH_CORNER)
-            chain_row          = spec.row(CHAIN_ROW)
+            trigger_row        = spec.row(TRIGGER_ROW)
+            overlap_row        = spec.row(OVERLAP_ROW)
         except KeyError as error:
             raise SizerError(str(error)) from None
         _require([self.switch_corner], processes, "the switch step")
-        self.chain_corners = _require(chain_row.corners, processes,
-                                      "the delay-chain step")
+        if overlap_row.min is None:
+            raise SizerError(f"row {OVERLAP_ROW} must give a min")
+        self.trigger_corners = _require(trigger_row.corners, processes, "the trigger step")
+        self.trigger_vdd     = _row_supply(trigger_row)
+        self.overlap_limit   = overlap_row.min.m_as("ps")
 
     # ------------------------------------------------------------------
     # Switch and boost driver
@@ -514,18 +584,41 @@ class AssistStage:
         return release_met(figures[0], self.vdd, f"{SWITCH_CORNER} {self.vdd:g} V")
 
     # ------------------------------------------------------------------
-    # Delay chain
+    # Boost trigger
     # ------------------------------------------------------------------
 
-    def chain_jobs(self, cells):
-        jobs = [(Point("chain", corner, self.vdd), cells) for corner in self.chain_corners]
-        jobs += [(Point("chain_late", corner, self.window.deep.vdd), cells) for corner in self.window.deep.corners]
-        return jobs
+    def trigger_overlap(self, cells, tag):
+        """The least overlap at every corner of row write_ok, with the search samples."""
+        runs_at = points("trigger", self.trigger_corners, self.trigger_vdd, range(1, self.samples + 1))
+        figures = self.bench.write([(point, cells) for point in runs_at], tag)
+        return overlap_worst(list(zip(runs_at, figures)))
 
-    def chain_verdict(self, figures):
-        count = len(self.chain_corners)
-        return (all(chain_met(each, self.vdd) for each in figures[:count])
-                and all(chain_met(each, self.window.deep.vdd, late_only=True) for each in figures[count:]))
+    def trigger_step(self, cells_for, start, tag):
+        """The chosen trigger and its least overlap, walking the preference order from start.
+
+        The overlap is expected to grow along that order, so the walk judges
+        few candidates. When the walk finds none, the candidates that it
+        skipped are judged as well, so that the choice does not rest on
+        that expectation.
+        """
+        order  = list(TRIGGERS)
+        judged = {}
+
+        def met(candidate):
+            cells = cells_for(candidate)
+            found = self.trigger_overlap(cells, f"{tag}_{candidate.stages}_{candidate.nmos_w:g}_{candidate.pmos_w:g}")
+            judged[candidate] = found
+            self.say(f"  trigger {candidate.name}   least overlap {found.least_ps:7.1f} ps at {found.at}")
+            return overlap_met(found, self.overlap_limit)
+
+        try:
+            walk(order, start if start in order else order[0], met, "trigger")
+        except NothingMet:
+            for candidate in order:
+                if candidate not in judged:
+                    met(candidate)
+        chosen = trigger_choice(list(judged), list(judged.values()), self.overlap_limit)
+        return chosen, judged[chosen]
 
     # ------------------------------------------------------------------
     # Relation
@@ -606,21 +699,11 @@ class AssistStage:
         record = resized(record, switch_w=switch)
         self.say(f"  switch {switch:.2f} um")
 
-        # Delay chain, two lengths a batch, since the shortest usually decide
-        stages = None
-        for first in range(0, len(STAGE_COUNTS), 2):
-            counts  = STAGE_COUNTS[first:first + 2]
-            batches = [self.chain_jobs(schematic_cells(resized(record, stages=count), wiring)) for count in counts]
-            figures = self.bench.nbl([job for batch in batches for job in batch], f"p1_chain_{counts[0]}")
-            size    = len(batches[0])
-            met     = [self.chain_verdict(figures[index * size:(index + 1) * size]) for index in range(len(counts))]
-            if any(met):
-                stages = least_met(counts, met, "delay-chain length")
-                break
-        if stages is None:
-            raise SizerError(f"no delay-chain length in {', '.join(map(str, STAGE_COUNTS))} meets its condition")
-        record = resized(record, stages=stages)
-        self.say(f"  delay chain {stages} stages")
+        # trigger
+        trigger, _ = self.trigger_step(lambda candidate: schematic_cells(resized(record, trigger=candidate), wiring),
+                                       TRIGGERS[0], "p1_trigger")
+        record = resized(record, trigger=trigger)
+        self.say(f"  trigger {trigger.name}")
 
         # MIM side
         pairs = Counter({("bl", "vss"): wiring["BL"]})
@@ -639,7 +722,7 @@ class AssistStage:
         built = {}
 
         def extracted(candidate):
-            key = (to_float(candidate.write_driver.switch_w, um), candidate.write_driver.delay_stages,
+            key = (to_float(candidate.write_driver.switch_w, um), trigger_of(candidate),
                    to_float(candidate.boost_cap.mim_side, um))
             if key not in built:
                 built.clear()
@@ -655,13 +738,11 @@ class AssistStage:
         record = resized(record, switch_w=switch)
         self.say(f"  switch {switch:.2f} um")
 
-        # delay chain
-        def chain_ok(count):
-            cells = extracted(resized(record, stages=count))
-            return self.chain_verdict(self.bench.nbl(self.chain_jobs(cells), f"p2_chain_{count}"))
-        stages = walk(list(STAGE_COUNTS), record.write_driver.delay_stages, chain_ok, "delay-chain length")
-        record = resized(record, stages=stages)
-        self.say(f"  delay chain {stages} stages")
+        # trigger
+        trigger, overlap = self.trigger_step(lambda candidate: extracted(resized(record, trigger=candidate)),
+                                             trigger_of(record), "p2_trigger")
+        record = resized(record, trigger=trigger)
+        self.say(f"  trigger {trigger.name}")
 
         # The search and the grid walk edit the plates of one extracted
         # candidate. Its device order stays fixed, so each mismatch sample
@@ -696,7 +777,7 @@ class AssistStage:
             raise SizerError(f"no MIM side meets rows {DEPTH_ROW} and {FLOOR_ROW}: the built side {side:.3f} um "
                              f"misses row {edge} by {-found.smaller:.1f} mV over {self.confirm} samples")
         depth_at, terms = self.relation_depths(record, pairs, True, "chosen")
-        sizing = self.figures(record, wiring, own, pairs, depth_at(side), found, terms)
+        sizing = self.figures(record, wiring, own, pairs, depth_at(side), found, terms, overlap)
         return record, sizing
 
     def kpex_column(self, folder, built):
@@ -707,7 +788,7 @@ class AssistStage:
         except extraction.ExtractionError as error:
             return error
 
-    def figures(self, record, wiring, own, pairs, relation, found, terms):
+    def figures(self, record, wiring, own, pairs, relation, found, terms, overlap):
         signoff_bl   = extraction.load(pairs, extraction.BITLINE, set())
         signoff_node = extraction.load(pairs, extraction.NODE, {extraction.BOOST})
         shallow_parts = terms[0][2]
@@ -737,6 +818,8 @@ class AssistStage:
             "transient_deep_at":    found.deep_at,
             "margin_nbl_depth_mv":  found.shallow_mv,
             "margin_nbl_floor_mv":  found.deep_mv,
+            "overlap_ps":           overlap.least_ps,
+            "overlap_at":           overlap.at,
             "samples":              self.confirm,
         }
         if own_node is not None:

@@ -21,12 +21,26 @@ def _rect_lines(region, dbu, indent):
             f"{box.right * dbu:.3f} {box.top * dbu:.3f} ;" for box in _rects(region)]
 
 
+def place_boundary(kit, layout, cell):
+    """The prBoundary box in um, or the cell's extent where none is drawn.
+
+    A well may run past the boundary to merge with the next column's, so the
+    boundary and not the extent sets the abutment size.
+    """
+    index = layout.find_layer(*kit.layer("prBoundary"))
+    if index is not None:
+        region = kdb.Region(cell.begin_shapes_rec(index))
+        if not region.is_empty():
+            return region.bbox().to_dtype(layout.dbu)
+    return cell.dbbox()
+
+
 def lef_text(kit, layout, cell, ports, directions=None, uses=None):
     """Pins are the metal pieces that carry a port's label; all other metal is OBS."""
     dbu = layout.dbu
     directions = directions or {}
     uses = uses or {}
-    boundary = cell.dbbox()
+    boundary = place_boundary(kit, layout, cell)
     pins = {port: {} for port in ports}
     obstructions = {}
 

@@ -89,6 +89,14 @@ def test_lef_size_is_the_boundary_when_a_well_runs_past_it(kit):
     assert "ORIGIN -0.000 -0.000 ;" in text or "ORIGIN 0.000 0.000 ;" in text
 
 
+def test_lef_refuses_a_cell_without_a_boundary(kit):
+    canvas, _ = draw_bitcell(kit, read_record().bitcell)
+    index = canvas.layout.find_layer(*kit.layer("prBoundary"))
+    canvas.cell.shapes(index).clear()
+    with pytest.raises(ValueError, match="has no prBoundary"):
+        lef_text(kit, canvas.layout, canvas.cell, BITCELL_PORTS)
+
+
 def test_lef_refuses_a_port_without_a_label(kit):
     canvas, _ = draw_bitcell(kit, read_record().bitcell)
     with pytest.raises(ValueError, match="SPARE"):

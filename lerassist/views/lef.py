@@ -22,17 +22,16 @@ def _rect_lines(region, dbu, indent):
 
 
 def place_boundary(kit, layout, cell):
-    """The prBoundary box in um, or the cell's extent where none is drawn.
+    """The prBoundary box in um; a cell without one fails.
 
     A well may run past the boundary to merge with the next column's, so the
     boundary and not the extent sets the abutment size.
     """
     index = layout.find_layer(*kit.layer("prBoundary"))
-    if index is not None:
-        region = kdb.Region(cell.begin_shapes_rec(index))
-        if not region.is_empty():
-            return region.bbox().to_dtype(layout.dbu)
-    return cell.dbbox()
+    region = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
+    if region.is_empty():
+        raise ValueError(f"{cell.name} has no prBoundary, so its LEF size is unknown")
+    return region.bbox().to_dtype(layout.dbu)
 
 
 def lef_text(kit, layout, cell, ports, directions=None, uses=None):

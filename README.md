@@ -89,7 +89,7 @@ klayout-pex finds 12.7 % less on BL than Magic, and a test holds it within 20 % 
 
 ### 1.4 Write timing and benches
 
-A write runs as follows, with every time between 50 % points. PRE_N rises 75 ps into the cycle, and WE and CSEL rise at 150 ps with DIN valid. The word line may rise at any time from WE up to 300 ps after it, and it is held for 1.5 ns. WLEN rises and falls with the word line, as the benches drive it. WE falls 100 ps after the latest word-line fall, and PRE_N falls 1 ns after WE. The benches write DIN 0 and DIN 1 into row 15 in every sample, with the fifteen other rows holding the value that the negative bitline attacks. They are listed in the following table.
+A write runs as follows, with every time between 50 % points. PRE_N rises 75 ps into the cycle, and WE and CSEL rise at 150 ps with DIN valid. The word line may rise at any time from WE up to 300 ps after it, and it is held for 1.5 ns. WLEN rises and falls with the word line, as the benches drive it. WE falls 100 ps after the latest word-line fall, and PRE_N falls 1 ns after WE. The write, nbl and disturb benches drive PRE_N, WE, CSEL, the word line and WLEN with 50 ps ramps (0 to 100 %) and hold DIN at its level through each run, and their figures in this section hold for edges of that speed. Slower edges on WE and WLEN start the boost later and lengthen the write delay, and at ss_m40 the overlap then falls below the 500 ps of row boost_overlap, so that row fails with such edges. The benches write DIN 0 and DIN 1 into row 15 in every sample, with the fifteen other rows holding the value that the negative bitline attacks. They are listed in the following table.
 
 | Bench | Runs in each sample | Figures |
 | --- | --- | --- |
@@ -101,7 +101,7 @@ The bitcell has a bench of its own for the write, benches/write_trip.sp. It swee
 
 The figures of a write are taken from boost start, the boost driver's output falling through 50 %. The depth is the written bitline's minimum from boost start to WE falling, and a boost that starts after WE has fallen prints the bitline's level as WE falls. The floor is the lowest level of either bitline over the whole run, the release and the precharge edge included. The release is the written bitline's minimum from WE falling to the start of the precharge. The residual is the written bitline's level at boost start, and the overlap is the time from boost start to the word line's fall. A boost that never starts prints a negative overlap, the time from the end of the run to the word line's fall.
 
-The rows measured after extraction with the sizes of the record are listed in the following table. They come from a whole `signoff run signoff/column16.toml` on the working tree that became the commit which wrote this table, with 40 samples at every corner that a row names. The read rows are measured on the extracted bitcell.
+The rows measured after extraction with the sizes of the record are listed in the following table. They come from a whole `signoff run signoff/column16.toml` on the working tree that became the commit which wrote this table, with 40 samples at every corner that a row names and with the benches' 50 ps ramps on every timed input. The read rows are measured on the extracted bitcell.
 
 | Row | Limit | Worst figure | Corner and sample | Range of all values | Verdict |
 | --- | --- | --- | --- | --- | --- |

@@ -226,4 +226,4 @@ The commands are given in the following table.
 
 ## 4 Open items
 
-signoff/pending lists every row, cell, bench, view and fault that is not met or not built yet. The list is printed at the end of every CI run, and no release is cut while it holds a row.
+signoff/pending lists every row, cell, bench, view and fault that is not met or not built yet, and each listed miss of the project's own tests. The list is printed at the end of every CI run, and no release is cut while it holds a row.
